@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hacmon.toml
 
-.PHONY: all gmid rtl sim test speed clean
+.PHONY: all gmid rtl sim speed test pytest signoff clean
 
-all: gmid rtl
+all: rtl
 
 gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid
@@ -16,6 +16,24 @@ rtl: build/rtl/hacmon_ctrl.vvp
 build/rtl/hacmon_ctrl.vvp: rtl/hacmon_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# main job: the modulator at tt on the half-scale input
+sim: rtl
+	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt
+	$(PYTHON) scripts/seconds_per_sample.py build/signoff/hacmon.sim.mod_dc/spec/mod_dc/tt/run.log 163e-6
+
+# ten full-modulator samples on one ngspice thread
+speed: rtl
+	$(SIGNOFF) sim benches/speed.toml speed --corner tt
+	$(PYTHON) scripts/seconds_per_sample.py build/signoff/speed.sim.speed/spec/speed/tt/run.log 10.7e-6
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -1,0 +1,39 @@
+* bench supplies, references, bias mirror and clock
+
+.subckt harness VDDA VDIG IBIAS REFP REFN CMREF CLK16 PD
+
+* supplies through their source resistance
+vdda_src vdda_s 0 {vdd}
+rdda vdda_s VDDA 0.5
+cdda VDDA 0 1n
+vddd_src vddd_s 0 {vddd}
+rddd vddd_s VDIG 0.5
+cddd VDIG 0 1n
+
+* references, 50 ohm and an off-chip 100 nF each
+vrefp_src vrefp_s 0 {vrefp}
+rrefp vrefp_s REFP 50
+crefp REFP 0 100n
+vrefn_src vrefn_s 0 {vrefn}
+rrefn vrefn_s REFN 50
+crefn REFN 0 100n
+vcm_src vcm_s 0 {vcm}
+rcm vcm_s CMREF 50
+ccm CMREF 0 100n
+
+* bias mirror on VDDA, reference branch gated by PD
+* The 5 uA reference is the bench's own; it is switched off with PD so the branch draws nothing then.
+xgate bias_src PD VDDA VDDA sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xref bias_gate bias_gate bias_src VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xout IBIAS bias_gate VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpull bias_gate pdb_bias VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vbias_meter bias_gate bias_sink 0
+bref bias_sink 0 i = 5u * max(0, min(1, 1 - v(PD) / {vddd}))
+rref bias_sink 0 100meg
+xpdb pdb_bias PD VDIG 0 sg13g2_inv_1
+
+* CLK16 with 0.5 ns edges
+vclk clk_s 0 pulse(0 {vddd} 0 0.5n 0.5n 30.0176n 61.0352n)
+rclk clk_s CLK16 50
+
+.ends harness

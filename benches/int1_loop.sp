@@ -1,0 +1,122 @@
+int1_loop: loop gain of ota1 in the integrating phase, Tian probe at its outputs
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include cells/bias.sp
+.include cells/dac15.sp
+.include cells/ota1.sp
+.include $ROOT/cells/int1.sp
+
+* supplies and references
+* Nets keep clear of the parameter names (vrefp, vcm ...), which ngspice rewrites inside int1.
+vdda vdda_s 0 {vdd}
+rdda vdda_s vdda 0.5
+vdvdd dvdd 0 {vddd}
+vrefp refp_s 0 {vrefp}
+rrefp refp_s refp 50
+crefp refp 0 100n
+vrefn refn_s 0 {vrefn}
+rrefn refn_s refn 50
+crefn refn 0 100n
+vcmref cmref_s 0 {vcm}
+rcm cmref_s cmref 50
+ccm cmref 0 100n
+
+* bias current from a PMOS mirror on VDDA
+xbref bref bref vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbout ibias bref vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+iref bref 0 5u
+xbias ibias vbp vbpc vbn vcmi pda pdab vdda 0 bias
+
+* switch gates held in the integrating phase, every unit on A
+.subckt drv S X XB VD
+xi1 XB S VD 0 sg13g2_inv_2
+xi2 X XB VD 0 sg13g2_inv_4
+.ends drv
+vhi hi 0 {vddd}
+xdsmp 0 smp smpb dvdd drv
+xdint hi int intb dvdd drv
+xdcf1 0 cf1 cf1b dvdd drv
+xdcf2 hi cf2 cf2b dvdd drv
+xdirst 0 irst irstb dvdd drv
+xda hi a ab dvdd drv
+xdb 0 b bb dvdd drv
+xdpd 0 pda pdab dvdd drv
+
+* input side of the units, held by the sampling switches' source
+rup upin cmref 50
+run unin cmref 50
+.subckt sampler U IN CK CKB VDDA
+xn U CK IN 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp U CKB IN VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends sampler
+xsup1 UP1 upin smp smpb vdda sampler
+xsup2 UP2 upin smp smpb vdda sampler
+xsup3 UP3 upin smp smpb vdda sampler
+xsup4 UP4 upin smp smpb vdda sampler
+xsup5 UP5 upin smp smpb vdda sampler
+xsup6 UP6 upin smp smpb vdda sampler
+xsup7 UP7 upin smp smpb vdda sampler
+xsup8 UP8 upin smp smpb vdda sampler
+xsup9 UP9 upin smp smpb vdda sampler
+xsup10 UP10 upin smp smpb vdda sampler
+xsup11 UP11 upin smp smpb vdda sampler
+xsup12 UP12 upin smp smpb vdda sampler
+xsup13 UP13 upin smp smpb vdda sampler
+xsup14 UP14 upin smp smpb vdda sampler
+xsup15 UP15 upin smp smpb vdda sampler
+xsun1 UN1 unin smp smpb vdda sampler
+xsun2 UN2 unin smp smpb vdda sampler
+xsun3 UN3 unin smp smpb vdda sampler
+xsun4 UN4 unin smp smpb vdda sampler
+xsun5 UN5 unin smp smpb vdda sampler
+xsun6 UN6 unin smp smpb vdda sampler
+xsun7 UN7 unin smp smpb vdda sampler
+xsun8 UN8 unin smp smpb vdda sampler
+xsun9 UN9 unin smp smpb vdda sampler
+xsun10 UN10 unin smp smpb vdda sampler
+xsun11 UN11 unin smp smpb vdda sampler
+xsun12 UN12 unin smp smpb vdda sampler
+xsun13 UN13 unin smp smpb vdda sampler
+xsun14 UN14 unin smp smpb vdda sampler
+xsun15 UN15 unin smp smpb vdda sampler
+
+* int1 with the loop opened between ota1 and its feedback network
+xnet UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UN1 UN2 UN3 UN4 UN5 UN6 UN7 UN8 UN9 UN10 UN11 UN12 UN13 UN14 UN15 sump sumn y1p y1n smp int a a a a a a a a a a a a a a a ab ab ab ab ab ab ab ab ab ab ab ab ab ab ab b b b b b b b b b b b b b b b bb bb bb bb bb bb bb bb bb bb bb bb bb bb bb
++ irst irstb refp refn vcmi vdda 0 int1_net
+xota sumn sump oap oan cmc cmref vbp vbpc vbn cf1 cf1b cf2 cf2b pda pdab vdda 0 ota1
+
+* Tian probe, driven in differential mode
+vprobep y1p oap dc 0 ac 1
+vproben y1n oan dc 0 ac 1 180
+iprobep 0 y1p dc 0 ac 0
+iproben 0 y1n dc 0 ac 0
+
+* DC operating point helpers
+* The summing nodes and the CMFB node have no DC path in this phase, and gate leakage alone
+* would drag the summing nodes up and cut the pair off. Behavioural sources behind noiseless
+* 10 GOhm and 1 GOhm resistors set the DC levels that switching sets in operation (summing
+* nodes at VCMI, outputs at VCM, no differential offset) and vanish above a few hertz.
+bdcp dcp 0 v = v(vcmi) + 0.5 * (v(y1p) - v(y1n))
+bdcn dcn 0 v = v(vcmi) - 0.5 * (v(y1p) - v(y1n))
+rdcp dcp sump 1e10 noisy=0
+rdcn dcn sumn 1e10 noisy=0
+bcmfb cmfb_dc 0 v = v(vbp) + 10 * ((v(y1p) + v(y1n)) / 2 - v(cmref))
+rcmfb cmfb_dc cmc 1e9 noisy=0
+
+.control
+set num_threads=1
+save v(oap) v(y1p) v(y1n) v(sump) v(sumn) i(vprobep)
+ac dec 40 1 10g
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
+alter @iproben[acphase] = 180
+ac dec 40 1 10g
+let va = ac1.v(oap)
+let vb = ac1.v(y1p)
+let vsum = ac1.v(sump) - ac1.v(sumn)
+let vout = ac1.v(y1p) - ac1.v(y1n)
+let idrv = i(vprobep)
+wrdata int1_loop.dat va vb vsum vout idrv
+.endc
+.end

@@ -1,0 +1,131 @@
+int1_settle: worst-case 1 FS steps of the first integrator in the modulator's timing
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include cells/bias.sp
+.include cells/dac15.sp
+.include cells/ota1.sp
+.include cells/ota2.sp
+.include $ROOT/cells/int1.sp
+.include $ROOT/cells/int2.sp
+.options reltol=1e-4
+
+.param tk=61.0352n er=0.1n
+
+* supplies and references
+* Nets keep clear of the parameter names (vrefp, vcm ...), which ngspice rewrites inside int1.
+vdda vdda_s 0 {vdd}
+rdda vdda_s vdda 0.5
+vdvdd dvdd 0 {vddd}
+vrefp refp_s 0 {vrefp}
+rrefp refp_s refp 50
+crefp refp 0 100n
+vrefn refn_s 0 {vrefn}
+rrefn refn_s refn 50
+crefn refn 0 100n
+vcmref cmref_s 0 {vcm}
+rcm cmref_s cmref 50
+ccm cmref 0 100n
+
+* bias current from a PMOS mirror on VDDA
+xbref bref bref vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbout ibias bref vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+iref bref 0 5u
+xbias ibias vbp vbpc vbn vcmi pda pdab vdda 0 bias
+
+* phase drivers
+.subckt drv S X XB VD
+xi1 XB S VD 0 sg13g2_inv_2
+xi2 X XB VD 0 sg13g2_inv_4
+.ends drv
+
+* Sample 1 takes u = -0.5 with every unit on B, so y1 goes to +0.5 FS. Sample 2 takes u = 0
+* with every unit on A (y1 steps by -1 FS), sample 3 takes u = 0 on B (+1 FS). The integrating
+* phases of samples 2 and 3 are held for a second sample so that the final values are settled.
+vsmp smp_s 0 pwl(0 {vddd} {8*tk} {vddd} {8*tk+er} 0 {16.5*tk} 0 {16.5*tk+er} {vddd} {24*tk} {vddd} {24*tk+er} 0 {32.5*tk} 0 {32.5*tk+er} {vddd} {40*tk} {vddd} {40*tk+er} 0 {64.5*tk} 0 {64.5*tk+er} {vddd} {72*tk} {vddd} {72*tk+er} 0)
+vint int_s 0 pwl(0 0 {8.5*tk} 0 {8.5*tk+er} {vddd} {16*tk} {vddd} {16*tk+er} 0 {24.5*tk} 0 {24.5*tk+er} {vddd} {32*tk} {vddd} {32*tk+er} 0 {40.5*tk} 0 {40.5*tk+er} {vddd} {64*tk} {vddd} {64*tk+er} 0 {72.5*tk} 0 {72.5*tk+er} {vddd} {96*tk} {vddd} {96*tk+er} 0)
+vcf1 cf1_s 0 pwl(0 {vddd} {16*tk} {vddd} {16*tk+er} 0 {16.5*tk} 0 {16.5*tk+er} {vddd} {24*tk} {vddd} {24*tk+er} 0 {32.5*tk} 0 {32.5*tk+er} {vddd} {40*tk} {vddd} {40*tk+er} 0 {64.5*tk} 0 {64.5*tk+er} {vddd} {72*tk} {vddd} {72*tk+er} 0)
+vcf2 cf2_s 0 pwl(0 {vddd} {16*tk} {vddd} {16*tk+er} 0 {24.5*tk} 0 {24.5*tk+er} {vddd} {32*tk} {vddd} {32*tk+er} 0 {40.5*tk} 0 {40.5*tk+er} {vddd} {64*tk} {vddd} {64*tk+er} 0 {72.5*tk} 0 {72.5*tk+er} {vddd} {96*tk} {vddd} {96*tk+er} 0)
+virst irst_s 0 pwl(0 {vddd} {16*tk} {vddd} {16*tk+er} 0)
+va a_s 0 pwl(0 0 {40.5*tk} 0 {40.5*tk+er} {vddd} {64*tk} {vddd} {64*tk+er} 0)
+vb b_s 0 pwl(0 0 {8.5*tk} 0 {8.5*tk+er} {vddd} {16*tk} {vddd} {16*tk+er} 0 {24.5*tk} 0 {24.5*tk+er} {vddd} {32*tk} {vddd} {32*tk+er} 0 {72.5*tk} 0 {72.5*tk+er} {vddd} {96*tk} {vddd} {96*tk+er} 0)
+vffs ffs_s 0 pwl(0 {vddd} {1.5*tk} {vddd} {1.5*tk+er} 0 {16.5*tk} 0 {16.5*tk+er} {vddd} {17.5*tk} {vddd} {17.5*tk+er} 0 {32.5*tk} 0 {32.5*tk+er} {vddd} {33.5*tk} {vddd} {33.5*tk+er} 0 {64.5*tk} 0 {64.5*tk+er} {vddd} {65.5*tk} {vddd} {65.5*tk+er} 0)
+vffh ffh_s 0 pwl(0 0 {2*tk} 0 {2*tk+er} {vddd} {8*tk} {vddd} {8*tk+er} 0 {18*tk} 0 {18*tk+er} {vddd} {24*tk} {vddd} {24*tk+er} 0 {34*tk} 0 {34*tk+er} {vddd} {40*tk} {vddd} {40*tk+er} 0 {66*tk} 0 {66*tk+er} {vddd} {72*tk} {vddd} {72*tk+er} 0)
+vpd pd_s 0 0
+xdsmp smp_s smp smpb dvdd drv
+xdint int_s int intb dvdd drv
+xdcf1 cf1_s cf1 cf1b dvdd drv
+xdcf2 cf2_s cf2 cf2b dvdd drv
+xdirst irst_s irst irstb dvdd drv
+xda a_s a ab dvdd drv
+xdb b_s b bb dvdd drv
+xdffs ffs_s ffs ffsb dvdd drv
+xdffh ffh_s ffh ffhb dvdd drv
+xdpd pd_s pda pdab dvdd drv
+
+* input through 50 ohm and one sampling switch per unit
+vup upin_s 0 pwl(0 {vcm} {12*tk} {vcm} {12.5*tk} {vcm-0.15} {28*tk} {vcm-0.15} {28.5*tk} {vcm})
+rup upin_s upin 50
+vun unin_s 0 pwl(0 {vcm} {12*tk} {vcm} {12.5*tk} {vcm+0.15} {28*tk} {vcm+0.15} {28.5*tk} {vcm})
+run unin_s unin 50
+.subckt sampler U IN CK CKB VDDA
+xn U CK IN 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp U CKB IN VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends sampler
+xsup1 UP1 upin smp smpb vdda sampler
+xsup2 UP2 upin smp smpb vdda sampler
+xsup3 UP3 upin smp smpb vdda sampler
+xsup4 UP4 upin smp smpb vdda sampler
+xsup5 UP5 upin smp smpb vdda sampler
+xsup6 UP6 upin smp smpb vdda sampler
+xsup7 UP7 upin smp smpb vdda sampler
+xsup8 UP8 upin smp smpb vdda sampler
+xsup9 UP9 upin smp smpb vdda sampler
+xsup10 UP10 upin smp smpb vdda sampler
+xsup11 UP11 upin smp smpb vdda sampler
+xsup12 UP12 upin smp smpb vdda sampler
+xsup13 UP13 upin smp smpb vdda sampler
+xsup14 UP14 upin smp smpb vdda sampler
+xsup15 UP15 upin smp smpb vdda sampler
+xsun1 UN1 unin smp smpb vdda sampler
+xsun2 UN2 unin smp smpb vdda sampler
+xsun3 UN3 unin smp smpb vdda sampler
+xsun4 UN4 unin smp smpb vdda sampler
+xsun5 UN5 unin smp smpb vdda sampler
+xsun6 UN6 unin smp smpb vdda sampler
+xsun7 UN7 unin smp smpb vdda sampler
+xsun8 UN8 unin smp smpb vdda sampler
+xsun9 UN9 unin smp smpb vdda sampler
+xsun10 UN10 unin smp smpb vdda sampler
+xsun11 UN11 unin smp smpb vdda sampler
+xsun12 UN12 unin smp smpb vdda sampler
+xsun13 UN13 unin smp smpb vdda sampler
+xsun14 UN14 unin smp smpb vdda sampler
+xsun15 UN15 unin smp smpb vdda sampler
+
+* first integrator
+xint1 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UN1 UN2 UN3 UN4 UN5 UN6 UN7 UN8 UN9 UN10 UN11 UN12 UN13 UN14 UN15 y1p y1n smp smpb int intb a a a a a a a a a a a a a a a ab ab ab ab ab ab ab ab ab ab ab ab ab ab ab b b b b b b b b b b b b b b b bb bb bb bb bb bb bb bb bb bb bb bb bb bb bb
++ irst irstb cf1 cf1b cf2 cf2b pda pdab refp refn cmref vcmi vbp vbpc vbn vdda 0 int1
+
+* next stage, second integrator
+xint2 y1p y1n y2p y2n smp smpb int intb irst irstb cf1 cf1b cf2 cf2b pda pdab cmref vcmi vbp vbpc vbn vdda 0 int2
+
+* quantizer summing capacitors Cf1 and Cf2 with their bottom-plate switches
+.subckt cfload Y TOP FFS FFSB FFH FFHB CM VDDA
+xcf TOP BOT cap_cmim w=13.02u l=13.02u
+xsn BOT FFS Y 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp BOT FFSB Y VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhn BOT FFH CM 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhp BOT FFHB CM VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends cfload
+vtop top 0 {vcm}
+xcf1p y1p top ffs ffsb ffh ffhb cmref vdda cfload
+xcf1n y1n top ffs ffsb ffh ffhb cmref vdda cfload
+xcf2p y2p top ffs ffsb ffh ffhb cmref vdda cfload
+xcf2n y2n top ffs ffsb ffh ffhb cmref vdda cfload
+
+.control
+set num_threads=1
+save v(y1p) v(y1n)
+tran 0.1n 5.86u 0 0.5n
+wrdata int1_settle.dat v(y1p) v(y1n)
+.endc
+.end

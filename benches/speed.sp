@@ -1,0 +1,31 @@
+speed: ten samples of the whole modulator at a zero input, for seconds per sample
+.include $ROOT/benches/harness.sp
+.include $ROOT/cells/ctrl.sp
+.include $ROOT/cells/int1.sp
+.include $ROOT/cells/int2.sp
+.include $ROOT/cells/hacmon.sp
+
+xbench vdda vdig ibias refp refn cmref clk16 pd harness
+
+vpd pd_s 0 pwl(0 {vddd} 0.5u {vddd} 0.502u 0)
+rpd pd_s pd 1k
+
+iin inn inp dc 0
+rsrc inp inn 1meg
+csrc inp inn 0.5p
+
+xdut inp inn clk16 pd ibias code3 code2 code1 code0 valid refp refn cmref vdda vdig 0 hacmon
+
+cload3 code3 0 20f
+cload2 code2 0 20f
+cload1 code1 0 20f
+cload0 code0 0 20f
+cloadv valid 0 20f
+
+.control
+set num_threads=1
+save v(valid)
+tran 7.62939n 10.7u
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+from hacmon import codes
+from hacmon.spicedata import DataError, read_wrdata
+
+TICK = 1 / 16.384e6
+VDDD = 1.2
+
+
+def waveform(code_list, jitter=0.0):
+    """Logic waveforms of CODE3..0 and VALID at 8 points a tick, VALID high from tick 6.5 to 8.0."""
+    time = np.arange(len(code_list) * 16 * 8) * TICK / 8
+    tick = time / TICK
+    sample = np.minimum((tick // 16).astype(int), len(code_list) - 1)
+    phase = tick % 16
+    valid = np.where((phase >= 6.5) & (phase < 8.0), VDDD, 0.0)
+    current = np.array(code_list)[sample]
+    previous = np.concatenate([[0], code_list])[sample]
+    shown = np.where(phase >= 6.5, current, previous)
+    data = {"time": time, "valid": valid}
+    for bit in range(4):
+        data[f"code{bit}"] = VDDD * ((shown >> bit) & 1) + jitter
+    return data
+
+
+def test_level_ends_and_middle():
+    assert codes.level(0) == -1.0
+    assert codes.level(15) == 1.0
+    assert codes.level(8) == pytest.approx(1 / 15)
+
+
+def test_sample_codes_reads_each_sample():
+    expected = [0, 15, 8, 7, 3, 12]
+    _, found = codes.sample_codes(waveform(expected), VDDD, delay=0.75 * TICK)
+    assert list(found) == expected
+
+
+def test_sample_codes_bit_order_matters():
+    _, found = codes.sample_codes(waveform([1, 2]), VDDD, delay=0.75 * TICK,
+                                  bits=("code0", "code1", "code2", "code3"))
+    assert list(found) == [8, 4]
+
+
+def test_sample_codes_refuses_mid_level():
+    data = waveform([5, 6])
+    data["code1"] = np.full_like(data["code1"], VDDD / 2)
+    with pytest.raises(DataError):
+        codes.sample_codes(data, VDDD, delay=0.75 * TICK)
+
+
+def test_sample_codes_without_valid_fails():
+    data = waveform([5, 6])
+    data["valid"] = np.zeros_like(data["valid"])
+    with pytest.raises(DataError):
+        codes.sample_codes(data, VDDD, delay=0.75 * TICK)
+
+
+def test_mean_code_error_sign_and_scale():
+    record = [8] * 32 + [11, 12] * 64
+    # mean level of 11 and 12 is 8/15 = 0.5333 FS
+    assert codes.mean_code_error(record, 0.5, 32, 128) == pytest.approx(100 * (8 / 15 - 0.5))
+    assert codes.mean_code_error(record, 0.6, 32, 128) == pytest.approx(100 * (8 / 15 - 0.6))
+
+
+def test_mean_code_error_skips_settling():
+    record = [0] * 32 + [15] * 128
+    assert codes.mean_code_error(record, 1.0, 32, 128) == pytest.approx(0.0)
+
+
+def test_mean_code_error_short_record_fails():
+    with pytest.raises(DataError):
+        codes.mean_code_error([8] * 100, 0.0, 32, 128)
+
+
+def test_read_wrdata_columns(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    data = read_wrdata(path, ["a", "b"])
+    assert list(data["b"]) == [2, 4]
+
+
+@pytest.mark.parametrize("text", ["0 1 0\n1 2 1\n", "0 1 0 x\n1 2 1 3\n", "", "1 1 1 1\n0 2 0 2\n"])
+def test_read_wrdata_garbled_fails(tmp_path, text):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    with pytest.raises(DataError):
+        read_wrdata(path, ["a", "b"])
+
+
+def test_read_wrdata_missing_fails(tmp_path):
+    with pytest.raises(DataError):
+        read_wrdata(tmp_path / "absent.dat", ["a"])
