@@ -1,0 +1,364 @@
+`timescale 1ns/1ps
+
+// Self-checking testbench of hacmon_ctrl, with its reset test
+module tb_hacmon_ctrl;
+
+  int failures_running, unknown_running, failures_stopped, unknown_stopped;
+
+  ctrl_harness #(.CLOCK_START_NS(0.0), .PD_RELEASE_NS(680.0), .SAMPLES(150),
+                 .PD_PULSE_AT(90), .SEED(32'h1D872B41))
+    running (.failures(failures_running), .unknown_outputs(unknown_running));
+
+  ctrl_harness #(.CLOCK_START_NS(3000.0), .PD_RELEASE_NS(2000.0), .SAMPLES(60),
+                 .PD_PULSE_AT(-1), .SEED(32'h5EED0003))
+    stopped (.failures(failures_stopped), .unknown_outputs(unknown_stopped));
+
+  initial begin
+    wait (running.finished && stopped.finished);
+    $display("failures = %0d", failures_running + failures_stopped);
+    $display("unknown_outputs = %0d", unknown_running + unknown_stopped);
+    $finish;
+  end
+
+  initial begin
+    #1ms;
+    $display("error: testbench timed out");
+    $fatal(1);
+  end
+
+endmodule
+
+module ctrl_harness #(
+  parameter real CLOCK_START_NS = 0.0,
+  parameter real PD_RELEASE_NS  = 700.0,
+  parameter int  SAMPLES        = 100,
+  parameter int  PD_PULSE_AT    = -1,
+  parameter int  SEED           = 1
+) (
+  output int failures,
+  output int unknown_outputs
+);
+
+  localparam real HALF_TICK_NS = 30.518;
+  localparam int  UNITS        = 15;
+  localparam int  WAKE_SAMPLES = 3;
+  localparam int  MAX_REPORTS  = 20;
+
+  logic        clk = 1'b0;
+  logic        pd;
+  logic        cmp = 1'b0;
+  logic [21:0] out;
+  logic [29:0] units;
+  bit          finished = 1'b0;
+
+  hacmon_ctrl dut (.in({pd, cmp, clk}), .out(out), .units(units));
+
+  // output names
+  wire        valid  = out[21];
+  wire  [3:0] code   = out[20:17];
+  wire        irst   = out[16];
+  wire        cf2    = out[15];
+  wire        cf1    = out[14];
+  wire        half   = out[13];
+  wire        nsr    = out[12];
+  wire        nsm    = out[11];
+  wire        nss    = out[10];
+  wire        cmpck  = out[9];
+  wire        toprst = out[8];
+  wire        ffh    = out[7];
+  wire        ffs    = out[6];
+  wire        int_ph = out[5];
+  wire        smp    = out[4];
+  wire  [3:0] cdac   = out[3:0];
+  wire [14:0] unit_a = units[14:0];
+  wire [14:0] unit_b = ~units[29:15];
+
+  // clock, held low until CLOCK_START_NS
+  initial begin
+    #(CLOCK_START_NS);
+    forever #(HALF_TICK_NS) clk = ~clk;
+  end
+
+  // comparator stand-in: a latch that takes s > threshold of the trial code while CMPCK is high
+  real s_now = 0.0;
+
+  always @(posedge cmpck) begin
+    #2;
+    cmp = (s_now > (real'(cdac) - 8.0));
+  end
+
+  // failure log
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= MAX_REPORTS)
+      $display("%m: t = %0.3f ns: %s", $realtime, what);
+  endtask
+
+  function automatic int count_unknown(input logic [21:0] o, input logic [29:0] u);
+    int n = 0;
+    for (int i = 0; i < 22; i++) if ($isunknown(o[i])) n++;
+    for (int i = 0; i < 30; i++) if ($isunknown(u[i])) n++;
+    return n;
+  endfunction
+
+  // power-down state
+  task automatic check_safe(input string where);
+    int n = count_unknown(out, units);
+    if (n > 0) begin
+      unknown_outputs += n;
+      fail($sformatf("%s: %0d unknown outputs", where, n));
+      return;
+    end
+    if ({smp, int_ph, ffs, ffh, toprst, cmpck, nss, nsm, nsr, irst, half} !== '0)
+      fail($sformatf("%s: a switch phase is high (out = %b)", where, out));
+    if (cdac !== 4'b1000) fail($sformatf("%s: CDAC %b, expected 1000", where, cdac));
+    if (unit_a !== '0) fail($sformatf("%s: A = %b, expected none", where, unit_a));
+    if (unit_b !== '1) fail($sformatf("%s: B = %b, expected all", where, unit_b));
+    if ({cf1, cf2} !== 2'b11) fail($sformatf("%s: CF1 CF2 = %b, expected 11", where, {cf1, cf2}));
+    if (code !== 4'd0 || valid !== 1'b0) fail($sformatf("%s: CODE %b VALID %b", where, code, valid));
+  endtask
+
+  // table windows in ticks
+  function automatic bit during(input real pos, input real start, input real stop);
+    return (pos >= start) && (pos < stop);
+  endfunction
+
+  // flash quantizer: the number of thresholds (j - 8, j = 1..15) below s
+  function automatic int flash(input real s);
+    int n = 0;
+    for (int j = 1; j <= UNITS; j++) if (s > real'(j) - 8.0) n++;
+    return n;
+  endfunction
+
+  // test value of sample k: every code in both directions, past both ends, then pseudo-random
+  logic [31:0] lfsr = SEED;
+
+  task automatic next_test_value(input int k, output real s);
+    if (k < 20) begin
+      s = real'(k) - 9.5;
+    end else if (k < 40) begin
+      s = 9.5 - real'(k - 20);
+    end else begin
+      lfsr = {lfsr[30:0], lfsr[31] ^ lfsr[21] ^ lfsr[1] ^ lfsr[0]};
+      s = real'(lfsr % 2001) / 100.0 - 10.0;
+    end
+  endtask
+
+  // expected outputs at position pos (ticks) of a sample
+  task automatic check_position(input int sample, input real pos, input int expect_code,
+                                input bit wake, input logic [3:0] shown_code,
+                                input logic [14:0] expect_select);
+    logic [3:0] expect_cdac;
+    logic [3:0] bits;
+    bit         e_smp, e_int, e_ffs, e_ffh, e_toprst, e_half, e_cmpck, e_nss, e_nsm, e_nsr;
+    bit         e_cf1, e_cf2, e_irst, e_valid;
+    int         n;
+    string      where = $sformatf("sample %0d at tick %0.2f", sample, pos);
+
+    n = count_unknown(out, units);
+    if (n > 0) begin
+      unknown_outputs += n;
+      fail($sformatf("%s: %0d unknown outputs", where, n));
+      return;
+    end
+
+    e_smp    = during(pos, 0.5, 8.0);
+    e_int    = during(pos, 8.5, 16.0);
+    e_ffs    = during(pos, 0.5, 1.5);
+    e_ffh    = during(pos, 2.0, 8.0);
+    e_toprst = during(pos, 8.5, 16.0) || during(pos, 0.0, 1.0);
+    e_half   = during(pos, 6.0, 8.5);
+    e_cmpck  = during(pos, 2.5, 3.0) || during(pos, 3.5, 4.0) || during(pos, 4.5, 5.0) ||
+               during(pos, 5.5, 6.0);
+    e_nss    = during(pos, 6.5, 7.0);
+    e_nsm    = during(pos, 7.5, 8.0);
+    e_nsr    = during(pos, 8.5, 16.0);
+    e_cf1    = during(pos, 0.5, 8.0);
+    e_cf2    = during(pos, 8.5, 16.0);
+    e_valid  = during(pos, 6.5, 8.0);
+    e_irst   = 1'b0;
+    if (wake) begin
+      e_irst  = 1'b1;
+      e_cf1   = 1'b1;
+      e_cf2   = 1'b1;
+      e_nsr   = 1'b1;
+      e_nsm   = 1'b1;
+      e_nss   = 1'b0;
+      e_valid = 1'b0;
+    end
+
+    // SAR trial codes, from the expected result
+    bits = 4'(expect_code);
+    if (during(pos, 3.0, 4.0))      expect_cdac = {bits[3], 3'b100};
+    else if (during(pos, 4.0, 5.0)) expect_cdac = {bits[3:2], 2'b10};
+    else if (during(pos, 5.0, 6.0)) expect_cdac = {bits[3:1], 1'b1};
+    else if (during(pos, 6.0, 8.5)) expect_cdac = bits;
+    else                            expect_cdac = 4'b1000;
+
+    if (smp    !== e_smp)    fail($sformatf("%s: SMP %b", where, smp));
+    if (int_ph !== e_int)    fail($sformatf("%s: INT %b", where, int_ph));
+    if (ffs    !== e_ffs)    fail($sformatf("%s: FFS %b", where, ffs));
+    if (ffh    !== e_ffh)    fail($sformatf("%s: FFH %b", where, ffh));
+    if (toprst !== e_toprst) fail($sformatf("%s: TOPRST %b", where, toprst));
+    if (half   !== e_half)   fail($sformatf("%s: HALF %b", where, half));
+    if (cmpck  !== e_cmpck)  fail($sformatf("%s: CMPCK %b", where, cmpck));
+    if (nss    !== e_nss)    fail($sformatf("%s: NSS %b", where, nss));
+    if (nsm    !== e_nsm)    fail($sformatf("%s: NSM %b", where, nsm));
+    if (nsr    !== e_nsr)    fail($sformatf("%s: NSR %b", where, nsr));
+    if (cf1    !== e_cf1)    fail($sformatf("%s: CF1 %b", where, cf1));
+    if (cf2    !== e_cf2)    fail($sformatf("%s: CF2 %b", where, cf2));
+    if (irst   !== e_irst)   fail($sformatf("%s: IRST %b", where, irst));
+    if (valid  !== e_valid)  fail($sformatf("%s: VALID %b", where, valid));
+    if (cdac   !== expect_cdac)
+      fail($sformatf("%s: CDAC %b, expected %b", where, cdac, expect_cdac));
+
+    // CODE holds the last valid result and takes the new one at 6.5
+    if (!wake && pos >= 6.5) begin
+      if (code !== 4'(expect_code))
+        fail($sformatf("%s: CODE %0d, expected %0d", where, code, expect_code));
+    end else if (code !== shown_code) begin
+      fail($sformatf("%s: CODE %0d, expected %0d", where, code, shown_code));
+    end
+
+    // DWA units during integration
+    if (e_int) begin
+      if (unit_a !== expect_select)
+        fail($sformatf("%s: A = %b, expected %b", where, unit_a, expect_select));
+      if (unit_b !== ~expect_select)
+        fail($sformatf("%s: B = %b, expected %b", where, unit_b, ~expect_select));
+      if ($countones(unit_a) != expect_code)
+        fail($sformatf("%s: %0d units on A for code %0d", where, $countones(unit_a), expect_code));
+    end else if (unit_a !== '0 || unit_b !== '0) begin
+      fail($sformatf("%s: A = %b B = %b outside INT", where, unit_a, unit_b));
+    end
+
+    // R1 and R8
+    if (toprst && cdac !== 4'b1000) fail($sformatf("%s: CDAC %b while TOPRST", where, cdac));
+    if ((unit_a & unit_b) !== '0) fail($sformatf("%s: A and B both high", where));
+    if (smp && (unit_a | unit_b) !== '0) fail($sformatf("%s: SMP overlaps A or B", where));
+  endtask
+
+  // Outputs may change only on a clock edge or a PD change. We note the time of each and flag
+  // any output event at another time.
+  realtime last_event = -1.0;
+
+  always @(clk or pd) last_event = $realtime;
+
+  always @(out or units)
+    if (finished == 1'b0 && $realtime != last_event && $realtime > 0.0)
+      fail($sformatf("outputs changed between clock edges (out = %b)", out));
+
+  // one run from release: wake window, then conversions
+  int usage [UNITS];
+
+  task automatic run_samples(input int first, input int count, inout int k);
+    int         pointer = 0;
+    int         expect_code;
+    logic [3:0] shown_code = 4'd0;
+    logic [14:0] select;
+    int         total = 0;
+    int         most, least;
+    real        pos;
+    bit         wake;
+
+    foreach (usage[i]) usage[i] = 0;
+
+    for (int n = first; n < first + count; n++) begin
+      wake = (n < WAKE_SAMPLES);
+      next_test_value(k, s_now);
+      k++;
+      expect_code = flash(s_now);
+
+      select = '0;
+      for (int j = 0; j < expect_code; j++) select[(pointer + j) % UNITS] = 1'b1;
+
+      for (int h = 0; h < 32; h++) begin
+        if (h % 2 == 0) @(posedge clk);
+        else            @(negedge clk);
+        #(HALF_TICK_NS / 2.0);
+        pos = real'(h) / 2.0 + 0.25;
+        check_position(n, pos, expect_code, wake, shown_code, select);
+        if (h == 14 && !wake) shown_code = 4'(expect_code);
+      end
+
+      for (int i = 0; i < UNITS; i++) usage[i] += select[i];
+      total += expect_code;
+      pointer = (pointer + expect_code) % UNITS;
+    end
+
+    // DWA uses every unit equally often, within one
+    most = usage[0];
+    least = usage[0];
+    foreach (usage[i]) begin
+      if (usage[i] > most) most = usage[i];
+      if (usage[i] < least) least = usage[i];
+    end
+    if (most - least > 1)
+      fail($sformatf("unit usage from %0d to %0d over %0d samples", least, most, count));
+    if (most * UNITS < total || least * UNITS > total)
+      fail($sformatf("unit usage %0d to %0d does not add up to %0d", least, most, total));
+  endtask
+
+  // The sequencer starts on the third rising edge after PD falls (two synchronizer flops, then
+  // the run flop), which is the first edge that run_samples waits for.
+  task automatic await_start();
+    repeat (2) begin
+      @(posedge clk);
+      #1;
+      check_safe("between release and start");
+    end
+  endtask
+
+  initial begin
+    int k;
+
+    k = 0;
+    failures = 0;
+    unknown_outputs = 0;
+
+    // PD from t = 0
+    pd = 1'b1;
+    #1;
+    check_safe("PD at t = 0");
+    while ($realtime < PD_RELEASE_NS - 50.0) begin
+      #47.3;
+      check_safe("PD held");
+    end
+
+    // release away from a clock edge
+    #(PD_RELEASE_NS - $realtime);
+    pd = 1'b0;
+    if (CLOCK_START_NS > $realtime) begin
+      #1;
+      check_safe("released with the clock stopped");
+      #(CLOCK_START_NS - $realtime - 1.0);
+      check_safe("released with the clock stopped");
+    end
+    await_start();
+
+    if (PD_PULSE_AT < 0) begin
+      run_samples(0, SAMPLES, k);
+    end else begin
+      run_samples(0, PD_PULSE_AT, k);
+
+      // power-down in mid conversion, then a second wake
+      @(posedge clk);
+      repeat (9) @(negedge clk);
+      #7.1;
+      pd = 1'b1;
+      #0.5;
+      check_safe("PD in mid conversion");
+      repeat (40) begin
+        #53.7;
+        check_safe("PD in mid conversion");
+      end
+      #11.3;
+      pd = 1'b0;
+      await_start();
+      run_samples(0, SAMPLES - PD_PULSE_AT, k);
+    end
+
+    finished = 1'b1;
+  end
+
+endmodule
