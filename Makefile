@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hacmon.toml
 
-.PHONY: all gmid rtl sim speed test pytest signoff clean
+.PHONY: all gmid rtl sim speed main_tt test pytest signoff clean
 
 all: rtl
 
@@ -26,6 +26,10 @@ sim: rtl
 speed: rtl
 	$(SIGNOFF) sim benches/speed.toml speed --corner tt
 	$(PYTHON) scripts/seconds_per_sample.py build/signoff/speed.sim.speed/spec/speed/tt/run.log 10.7e-6
+
+# the 288-sample transistor sine record at tt, too long for CI
+main_tt: rtl
+	$(SIGNOFF) sim benches/long.toml mod_sine --corner tt
 
 test: pytest signoff
 

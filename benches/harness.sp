@@ -32,10 +32,10 @@ bref bias_sink 0 i = 5u * max(0, min(1, 1 - v(PD) / {vddd}))
 rref bias_sink 0 100meg
 xpdb pdb_bias PD VDIG 0 sg13g2_inv_1
 
-* CLK16: a 16.384 MHz oscillator squared by a kit buffer
-* A sine with no corners sets no simulator breakpoints, which halves the timepoints of a sample.
-vclk clk_s 0 sin({vddd/2} {vddd/2} 16.384meg 0 0 -90)
-rclk clk_s clk_osc 50
-xclk CLK16 clk_osc VDIG 0 sg13g2_buf_1
+* CLK16 with 1 ns edges
+* The edges must set breakpoints: a sine clock let the logic see CLK16 only at the next accepted time
+* point, up to 25 ns late, and CMPCK strobes came out 6 to 43 ns long.
+vclk clk_s 0 pulse(0 {vddd} 0 1n 1n 29.5176n 61.0352n)
+rclk clk_s CLK16 50
 
 .ends harness

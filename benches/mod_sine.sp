@@ -5,6 +5,13 @@ mod_sine: whole modulator, -1 dBFS 4 kHz sine through the sense pair, 32 + 256 s
 .include $ROOT/cells/int2.sp
 .include $ROOT/cells/hacmon.sp
 
+* whole-modulator settings
+* rshunt gives the floating top plates and summing nodes a DC path for the operating point, and
+* xtrtol keeps the digital bridges from forcing trtol to 1; both cut the time per sample. With rshunt at
+* 1e12 the wake-up at ff_hot stopped on 'timestep too small'. 1e10 clears it and leaks 60 pA a node, about
+* what the junctions leak there.
+.options method=gear reltol=1e-3 rshunt=1e10 xtrtol=7 chgtol=1e-13 itl4=50
+
 xbench vdda vdig ibias refp refn cmref clk16 pd harness
 
 * power-down released at 0.5 us
@@ -18,6 +25,11 @@ csrc inp inn 0.5p
 
 xdut inp inn clk16 pd ibias code3 code2 code1 code0 valid refp refn cmref vdda vdig 0 hacmon
 
+* power-up state of the comparator's SR latch
+* Its two stable states are symmetric, so the operating point lands on the metastable one and
+* stays there while CMPCK is held low; a real latch powers up in one of its states.
+.ic v(xdut.cmp)=0
+
 * output pin loads
 cload3 code3 0 20f
 cload2 code2 0 20f
@@ -28,9 +40,8 @@ cloadv valid 0 20f
 .control
 set num_threads=1
 save v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn)
-tran 7.62939n 291u
+tran 7.62939n 291u 0 30n
 linearize v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn)
 wrdata mod_sine.dat v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn)
-rusage totaltime
 .endc
 .end

@@ -1,14 +1,21 @@
-pd: whole modulator held in power-down from t = 0 with the clock running, analog supply and reference currents
+pd: whole modulator in power-down from t = 0 with the clock running, then released at 6 us
 .include $ROOT/benches/harness.sp
 .include $ROOT/cells/ctrl.sp
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 .include $ROOT/cells/hacmon.sp
-.param pdlevel={vddd}
+
+* whole-modulator settings
+* rshunt gives the floating top plates and summing nodes a DC path for the operating point, and
+* xtrtol keeps the digital bridges from forcing trtol to 1; both cut the time per sample. With rshunt at
+* 1e12 the wake-up at ff_hot stopped on 'timestep too small'. 1e10 clears it and leaks 60 pA a node, about
+* what the junctions leak there.
+.options method=gear reltol=1e-3 rshunt=1e10 xtrtol=7 chgtol=1e-13 itl4=50
 
 xbench vdda vdig ibias refp refn cmref clk16 pd harness
 
-vpd pd_s 0 dc {pdlevel}
+* PD low after 6 us, so the bias reference branch shows its 5 uA as a known answer
+vpd pd_s 0 pwl(0 {vddd} 6u {vddd} 6.002u 0)
 rpd pd_s pd 1k
 
 iin inn inp dc 0
@@ -16,6 +23,11 @@ rsrc inp inn 1meg
 csrc inp inn 0.5p
 
 xdut inp inn clk16 pd ibias code3 code2 code1 code0 valid refp refn cmref vdda vdig 0 hacmon
+
+* power-up state of the comparator's SR latch
+* Its two stable states are symmetric, so the operating point lands on the metastable one and
+* stays there while CMPCK is held low; a real latch powers up in one of its states.
+.ic v(xdut.cmp)=0
 
 * output pin loads
 cload3 code3 0 20f
@@ -27,13 +39,7 @@ cloadv valid 0 20f
 .control
 set num_threads=1
 save i(v.xbench.vdda_src) i(v.xbench.vddd_src) i(v.xbench.vrefp_src) i(v.xbench.vrefn_src) i(v.xbench.vcm_src) i(v.xbench.vbias_meter)
-tran 7.62939n 6u
+tran 7.62939n 9u 0 30n
 wrdata pd.dat i(v.xbench.vdda_src) i(v.xbench.vddd_src) i(v.xbench.vrefp_src) i(v.xbench.vrefn_src) i(v.xbench.vcm_src) i(v.xbench.vbias_meter)
-
-* the same bench with PD low: the bias reference branch must show its 5 uA
-alterparam pdlevel=0
-reset
-tran 7.62939n 6u
-wrdata pd_on.dat i(v.xbench.vdda_src) i(v.xbench.vddd_src) i(v.xbench.vrefp_src) i(v.xbench.vrefn_src) i(v.xbench.vcm_src) i(v.xbench.vbias_meter)
 .endc
 .end

@@ -23,10 +23,13 @@ xb4d dr IN4N tail VSSA sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u p
 xb4e dr IN4N tail VSSA sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * cross-coupled latch
-xnl ol or dl VSSA sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; short for regeneration speed
-xnr or ol dr VSSA sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpl ol or VDDA VDDA sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpr or ol VDDA VDDA sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Keep the latch slow. With a regeneration time constant far below the time steps of the
+* modulator runs, ngspice's implicit integration holds ol and or on the metastable point and the
+* SR latch then decides by its own state, which looked like a 45 mV offset in the loop.
+xnl ol or dl VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; L 2u for a regeneration slower than the modulator runs' time steps
+xnr or ol dr VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpl ol or VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpr or ol VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reset to VDDA while CK is low
 xrol ol CK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores 20 fF in well under a quarter tick

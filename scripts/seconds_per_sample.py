@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Seconds of one ngspice thread per simulated modulator sample, from a run log."""
 
-import re
 import sys
 from pathlib import Path
 
-SAMPLE = 16 / 16.384e6
+from hacmon.spicedata import DataError
+from hacmon.speed import SAMPLE, seconds_per_sample
 
 
 def main():
@@ -14,11 +14,12 @@ def main():
     log = Path(sys.argv[1])
     if not log.is_file():
         sys.exit(f"seconds_per_sample: {log} not found")
-    match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text())
-    if match is None:
-        sys.exit(f"seconds_per_sample: no analysis time in {log}")
-    samples = float(sys.argv[2]) / SAMPLE
-    print(f"seconds_per_sample = {float(match.group(1)) / samples:.3g} ({samples:.0f} samples, one thread)")
+    simulated = float(sys.argv[2])
+    try:
+        figure = seconds_per_sample(log.read_text(), simulated)
+    except DataError as error:
+        sys.exit(f"seconds_per_sample: {error}")
+    print(f"seconds_per_sample = {figure:.3g} ({simulated / SAMPLE:.0f} samples with the operating point, one thread)")
 
 
 if __name__ == "__main__":

@@ -22,3 +22,86 @@ before CINT takes its share.
 N-side unit on VREFN, B the reverse). In power-down the logic holds A low and B high, so every P-side unit
 bottom plate sits on VREFN and every N-side one on VREFP. No unit is ever on both references, and the plan's
 state with every unit on VREFN would need a third control per unit for no saving in current.
+
+**Simulation time per sample.** The plan allowed 4 s of one ngspice thread per modulator sample and asked
+for a change of plan above 6 s. The first complete netlist (about 525 MOSFETs, 222 of them in the kit
+drivers of the logic) took 55 s a sample with gear and reltol 1e-4. The PSP model costs about 12 us a device
+evaluation, so the time is set by the device count times the Newton iterations. We changed the simulation,
+not the circuit: reltol 1e-3, xtrtol 7 (XSPICE otherwise forces trtol to 1), chgtol 1e-13, rshunt 1e12 for
+the floating top plates in the operating point, and a sine clock squared by a kit buffer, which sets no
+breakpoints. That gives about 15 to 18 s a sample at tt (`make speed`). The plan must still change before
+more design: either the unit selects (60 of the 101 driven nets) get fewer kit drivers, or the long records
+(mod_sine's 288 samples, mod_dc's 160 at four corners) are split across processes from saved states. Until
+then a whole sign-off run takes over an hour on eight cores.
+
+## Integrators
+
+**Wide single fingers.** An sg13_lv device with one finger much wider than 10 um carried far less current
+than its width implies (W = 50u, ng = 1 gave 0.5 uA instead of 25 uA). Every finger is now 10 um or narrower.
+
+**Low NMOS gain.** NMOS gm/gds is only 25 to 45 in this kit, so a plain folded cascode reached about 60 dB.
+One common-source booster per side, run at the sink's current density, lifts A0 to 81 to 87 dB and keeps the
+sink saturated at every corner.
+
+**Floating nodes in the AC benches.** Gate leakage pulled the summing nodes to 0.85 V and cut off the input
+pair, which gave a false loop gain of 35 dB. Behavioural DC helpers behind noiseless 1 to 10 GOhm resistors
+now fix the DC levels of the summing nodes and CMC in int1_loop, int2_loop and noise; they vanish above a
+few hertz.
+
+**Flicker from the CMFB sources.** The 15 um2 PMOS sources gave half the noise at 1 kHz. Making them 192 um2
+at L 4u while the bias reference stayed at L 1u mismatched their Vsg, which pulled the output common mode
+150 mV low and slowed settling. Every PMOS current source now sits at L 4u and one current density.
+
+**Noise integrated to 10 GHz.** That counted the switches' thermal noise twice, since kT/C already holds it.
+The white part is now integrated to ten times the loop's half-power corner.
+
+**Node names in large subcircuits.** Inside a subcircuit of more than about 101 ports, ngspice turns a net
+that shares its name with a deck parameter (vdd, vddd, vrefp, vrefn, vcm) into a new floating net named like
+`{vrefp}`. int1, ctrl and every net that reaches them use other names (REFP, REFN, CMREF, VDIG).
+
+## Quantizer
+
+**Comparator hysteresis.** The SR latch loaded the StrongARM outputs directly, and its gate capacitance
+follows the stored state, so decisions leaned toward the previous one by 19 mV. One inverter per output now
+drives a NOR latch, and the bench offset is under 0.02 mV.
+
+**Pair ratio.** During evaluation the input devices' gate charge pulls down the floating CRES and top plate.
+The 4x pair has four times the gate capacitance on a similar load, so it lost more overdrive and measured
+3.2. A narrow tail raised it to 3.4, and five units a side give 4.1 to 4.3. The model takes `pair_ratio`
+from the cmp bench rather than assuming 4.
+
+**Bootstrap leakage at ff_hot.** Every leak from the boosted nodes is drawn from the input through the boost
+capacitor, behind the sense pair's 10 kOhm, and gave 364 uV of tracking error. In this kit NMOS leakage grows
+with length (2.4 nA/um at L 0.13u against 21 nA/um at L 0.5u at ff_100), so the boosted-node devices are
+narrow minimum-length NMOS now, and the error is 23 uV. The plan's rule of twice-minimum length for switches
+on VDDA holds for PMOS only.
+
+## Logic
+
+**Ports wider than 32 bits.** ngspice's Icarus shim hung on a 40-bit output port. The outputs are split into
+a 22-bit phase port and a 30-bit unit-select port.
+
+**Time reversal on an asynchronous PD edge.** With a 1 ps precision the shim reported a time reversal when PD
+rose between clock edges, which voids the run. The module uses `timescale 1ns/10ps`.
+
+**A and B overlap at PD entry.** PD arriving during integration overlapped A and B on four units for one time
+point. B is now rebuilt by a kit NOR gated by A, so B rises only after A has fallen.
+
+**$ROOT in a listed cell.** signoff does not replace $ROOT inside a listed cell file, so the .vvp file was not
+found. ctrl is included by the decks as a parent level instead of being listed.
+
+**Latch held on its metastable point.** In the whole-modulator runs the comparator answered as if it had
+45 mV of offset. The latch regenerated with a time constant of a few tens of picoseconds, while the
+modulator runs take 0.2 to 0.7 ns steps there, and the implicit integration held ol and or near 0.575 V, so
+the SR latch kept its own state. A floating-input bench reproduced it (5 of 18 decisions wrong). The latch
+devices are now 4u/2u, which the coarse steps resolve, and the decision takes 10.5 ns at tt and 17 ns at
+ss_hot, inside the 30.5 ns strobe.
+
+**Short strobes from a sine clock.** A sine clock sets no breakpoints, so the logic saw CLK16 edges only at
+the next accepted time point, up to 25 ns late, and CMPCK lasted 6 to 43 ns. The bench clock is a pulse with
+1 ns edges again, at about 30% more time per sample.
+
+**SR latch metastable in power-down.** The operating point put the comparator's NOR latch on its metastable
+point, and with CMPCK held low in power-down nothing moved it, so it drew 143 uA at ff_hot. A real latch
+powers up in one state, so the modulator benches start it there (`.ic v(xdut.cmp)=0`). The power-down
+current is then 0.53 uA.

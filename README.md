@@ -1,0 +1,64 @@
+# hacmon
+
+hacmon is a rail-current telemetry ADC macro for an accelerator die, on IHP SG13G2 (sg13_lv devices,
+1.08 to 1.32 V, 0 to 100 C). The replica current of one core rail flows through an rppd sense pair, and the
+voltage across the pair (full scale +-0.6 V differential) is converted by a second-order CIFF discrete-time
+delta-sigma modulator at 1.024 MHz with an oversampling ratio of 64, so the signal band is 8 kHz. The power
+manager reads the codes for droop and energy accounting and powers the macro down between bursts.
+
+The quantizer is a 4-bit SAR with first-order passive noise shaping. Its capacitor array also forms the
+feedforward sum: y1, y2 and the input are sampled onto Cf1 = 16C, Cf2 = 16C and Cf3 = 8C, which share the
+SAR's top plate with the CDAC, so the sum and the quantizer see one attenuation. After the last bit, CINT
+takes a share of the top-plate residue and merges it into CRES, and the comparator's 4x pair reads CRES. The
+loop is built with a quantizer gain of 3 rather than 4, which keeps a 20% drift of any coefficient stable.
+
+```
+  i --> INP --+-- sense (2 x rppd 10 kOhm, centre on VCM)
+  i <-- INN --+
+              |
+        bootsw (one boosted gate, 15 switches a side)
+              |
+        dac15 (15 x 133 fF a side, VREFP/VREFN by DWA) --> int1 (ota1, Ci1 = 2 pF) --> y1
+                                                                                     |
+                                              int2 (Cs2 = Ci2/2, ota2) <-------------+--> y2
+        u  --> Cf3 --+
+        y1 --> Cf1 --+-- top plate -- CDAC (8, 4, 2, 1 cu) + half cu -- StrongARM 1x pair
+        y2 --> Cf2 --+                                                            4x pair <-- CRES
+                     +-- CINT (residue share, then merge into CRES) -------------------------+
+  CLK16 --> ctrl (SystemVerilog in Icarus through d_cosim) --> kit drivers --> switch gates
+            ctrl --> CODE[3:0], VALID        PD --> ctrl, bias, OTAs, bootstrap
+  IBIAS --> bias --> ota1, ota2, VCMI
+```
+
+## Commands
+
+| Command | What it does |
+| --- | --- |
+| `make sim` | The main job: the whole modulator at tt on the half-scale input (mod_dc), printing the mean-code error, y1 and y2 means and the seconds per sample |
+| `make test` | The tests (pytest), then `signoff run signoff/hacmon.toml`, whole |
+| `make speed` | Ten modulator samples at tt on one ngspice thread, printing seconds per sample |
+| `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into build/gmid |
+| `make rtl` | The logic for d_cosim, build/rtl/hacmon_ctrl.vvp |
+
+`.ci/run` installs the Python packages, builds from source and runs `make test`, then prints signoff/pending.
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this flow, which judges every row of
+signoff/hacmon.limits.toml over the corners in it. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. It also needs
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11 with numpy and pytest, and the
+ihp-sg13g2 kit under `$PDK_ROOT`.
+
+## Layout of the tree
+
+| Folder | Contents |
+| --- | --- |
+| cells/ | one SPICE subcircuit a block: sense, bootsw, dac15, ota1, ota2, bias, nsq, strongarm; the parent levels int1, int2, hacmon; ctrl, the d_cosim view of the logic with its kit drivers |
+| rtl/ | hacmon_ctrl.sv and its self-checking Icarus testbench |
+| benches/ | ngspice decks, one a bench, with their Python post-processing |
+| hacmon/ | measurement code (codes, sine fit, settling, loop gain, noise folding, currents, wake-up) and the ideal loop |
+| scripts/ | gm/ID sweep, logic testbench runner, seconds per sample |
+| tests/ | pytest tests, planted faults (tests/faults), test inputs (tests/cases) |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| doc/ | design notes and the plan review table |
