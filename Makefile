@@ -20,12 +20,12 @@ build/rtl/hacmon_ctrl.vvp: rtl/hacmon_ctrl.sv
 # main job: the modulator at tt on the half-scale input
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt
-	$(PYTHON) scripts/seconds_per_sample.py build/signoff/hacmon.sim.mod_dc/spec/mod_dc/tt/run.log 163e-6
+	$(PYTHON) scripts/seconds_per_sample.py build/signoff/hacmon.sim.mod_dc/spec/mod_dc/tt 163e-6
 
 # ten full-modulator samples on one ngspice thread
 speed: rtl
 	$(SIGNOFF) sim benches/speed.toml speed --corner tt
-	$(PYTHON) scripts/seconds_per_sample.py build/signoff/speed.sim.speed/spec/speed/tt/run.log 10.7e-6
+	$(PYTHON) scripts/seconds_per_sample.py build/signoff/speed.sim.speed/spec/speed/tt 10.7e-6
 
 # the 288-sample transistor sine record at tt, too long for CI
 main_tt: rtl

@@ -7,10 +7,10 @@ mod_dc: whole modulator, +0.3 V differential DC through the sense pair, 32 + 128
 
 * whole-modulator settings
 * rshunt gives the floating top plates and summing nodes a DC path for the operating point, and
-* xtrtol keeps the digital bridges from forcing trtol to 1; both cut the time per sample. With rshunt at
-* 1e12 the wake-up at ff_hot stopped on 'timestep too small'. 1e10 clears it and leaks 60 pA a node, about
-* what the junctions leak there.
-.options method=gear reltol=1e-3 rshunt=1e10 xtrtol=7 chgtol=1e-13 itl4=50
+* xtrtol keeps the digital bridges from forcing trtol to 1; both cut the time per sample. Gear stopped on
+* 'timestep too small' during comparator regeneration at ss_hot and ff_hot, and trap did not.
+* rshunt at 1e10 leaks 60 pA a node, about what the junctions leak at 100 C.
+.options method=trap reltol=1e-3 rshunt=1e10 xtrtol=7 chgtol=1e-13 itl4=50
 
 xbench vdda vdig ibias refp refn cmref clk16 pd harness
 
@@ -40,9 +40,7 @@ cloadv valid 0 20f
 .control
 set num_threads=1
 save v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
-shell date '+transient started at %s.%N'
 tran 7.62939n 163u 0 30n
-shell date '+transient ended at %s.%N'
 linearize v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 wrdata mod_dc.dat v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .endc

@@ -7,10 +7,10 @@ pd: whole modulator in power-down from t = 0 with the clock running, then releas
 
 * whole-modulator settings
 * rshunt gives the floating top plates and summing nodes a DC path for the operating point, and
-* xtrtol keeps the digital bridges from forcing trtol to 1; both cut the time per sample. With rshunt at
-* 1e12 the wake-up at ff_hot stopped on 'timestep too small'. 1e10 clears it and leaks 60 pA a node, about
-* what the junctions leak there.
-.options method=gear reltol=1e-3 rshunt=1e10 xtrtol=7 chgtol=1e-13 itl4=50
+* xtrtol keeps the digital bridges from forcing trtol to 1; both cut the time per sample. Gear stopped on
+* 'timestep too small' during comparator regeneration at ss_hot and ff_hot, and trap did not.
+* rshunt at 1e10 leaks 60 pA a node, about what the junctions leak at 100 C.
+.options method=trap reltol=1e-3 rshunt=1e10 xtrtol=7 chgtol=1e-13 itl4=50
 
 xbench vdda vdig ibias refp refn cmref clk16 pd harness
 

@@ -10,9 +10,11 @@
 + CODE3 CODE2 CODE1 CODE0 VALID
 
 * logic
-.model ctrl_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
+* The input thresholds have hysteresis and the bridge edges take 200 ps, like the kit cells' own. With
+* one threshold and 20 ps edges the modulator runs stopped on 'timestep too small' at ss_hot and ff_hot.
+.model ctrl_in adc_bridge(in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=10p fall_delay=10p)
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hacmon_ctrl.vvp"] delay=1e-12
-.model ctrl_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=20p t_fall=20p)
+.model ctrl_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=200p t_fall=200p)
 ain [PD CMP CLK16] [d_pd d_cmp d_clk] ctrl_in
 alogic [d_pd d_cmp d_clk]
 + [d_valid d_code3 d_code2 d_code1 d_code0 d_irst d_cf2 d_cf1 d_half d_nsr d_nsm

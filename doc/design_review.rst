@@ -23,7 +23,7 @@ that now covers it. "Not built yet" names the part that will carry the check.
      - Filtering only the 256 kept codes puts the sinc3 start-up into the sine fit (11 to 42 dB on ideal codes)
      - breaks main_tt
      - Filter all 288 codes, fit only words whose window lies in the last 256
-     - ``tests/test_sinad.py``: an ideal 32 + 256 record gives at least 75 dB and the cold-start variant stays under 65 dB
+     - ``tests/test_sinad.py``: an ideal 32 + 256 record gives at least 75 dB and the cold-start variant stays under 65 dB; ``benches/mod_sine.py`` uses the same code (``make main_tt``)
    * - R3
      - A plain in-band integral of the integrating-phase .noise reads ota1 white noise about 2x low
      - costs margin
@@ -43,12 +43,12 @@ that now covers it. "Not built yet" names the part that will carry the check.
      - CMFB capacitors discharge in power-down, so the common modes need 12 to 20 us after wake-up
      - breaks wakeup
      - CMFB capacitors forced to their working voltage during PD and the reset window
-     - ``wake`` at every corner from the power-down operating point, with the CMFB capacitors discharged
+     - ``wake`` at every corner from the power-down operating point. Not built yet: the case with every CMFB capacitor discharged
    * - R7
      - A reset across Ci drags the OTA inputs to VCM and cuts the PMOS pair off for about 8 samples
      - breaks wakeup at ss_cold
      - Reset shorts OUTP to OUTN and holds the inputs on VCMI
-     - ``wake`` logs both OTA input common modes per sample
+     - ``wake`` logs both OTA input common modes and ota1's tail Vsd per sample (``wake_samples.csv`` in its run folder). Not built yet: the comparison of the first 16 codes with a run that never powered down
    * - R8
      - PD stops the clock, so a synchronous reset never acts and a unit can sit on both references
      - breaks powerdown_current and logic_reset
@@ -68,7 +68,7 @@ that now covers it. "Not built yet" names the part that will carry the check.
      - Full-modulator samples could cost 15 to 30 s each and push CI past its time
      - breaks agreement and CI
      - Seconds per sample measured on the first netlist; shared drivers, saved nodes only, long benches set ``minutes``
-     - ``make speed`` and the whole-run wall time, both in the README
+     - ``make speed`` and the whole-run wall time, both in the README; the plan-change note in ``doc/design_notes.md``
    * - R12
      - The flicker-sized pair adds 1.4 pF at the summing node and slows int1 at ss_hot
      - breaks int1_settle at ss_hot

@@ -1,22 +1,22 @@
-"""Seconds of one ngspice thread per modulator sample, from the time stamps a deck prints."""
+"""Seconds of one ngspice thread per modulator sample, from a run folder's file times."""
 
-import re
+from pathlib import Path
 
 from hacmon.spicedata import DataError
 
 SAMPLE = 16 / 16.384e6
 
 
-def stamp(text, word):
-    match = re.search(rf"^transient {word} at ([0-9]+(?:\.[0-9]+)?)\s*$", text, re.M)
-    if match is None:
-        raise DataError(f"no 'transient {word}' time stamp in the log")
-    return float(match.group(1))
-
-
-def seconds_per_sample(text, simulated_seconds):
-    """Wall seconds of the transient, operating point included, over the samples it simulated."""
-    elapsed = stamp(text, "ended") - stamp(text, "started")
+def seconds_per_sample(folder, simulated_seconds):
+    """Wall seconds from the deck being written to the log's last line, operating point included,
+    over the samples simulated."""
+    deck, log = Path(folder) / "run.sp", Path(folder) / "run.log"
+    for path in (deck, log):
+        if not path.is_file():
+            raise DataError(f"{path} not found")
+    elapsed = log.stat().st_mtime - deck.stat().st_mtime
     if elapsed <= 0:
-        raise DataError("the transient ended before it started")
+        raise DataError("the log is older than the deck")
+    if "Simulation executed" not in log.read_text():
+        raise DataError(f"{log} shows no finished simulation")
     return elapsed / (simulated_seconds / SAMPLE)

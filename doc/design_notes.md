@@ -27,12 +27,18 @@ state with every unit on VREFN would need a third control per unit for no saving
 for a change of plan above 6 s. The first complete netlist (about 525 MOSFETs, 222 of them in the kit
 drivers of the logic) took 55 s a sample with gear and reltol 1e-4. The PSP model costs about 12 us a device
 evaluation, so the time is set by the device count times the Newton iterations. We changed the simulation,
-not the circuit: reltol 1e-3, xtrtol 7 (XSPICE otherwise forces trtol to 1), chgtol 1e-13, rshunt 1e12 for
-the floating top plates in the operating point, and a sine clock squared by a kit buffer, which sets no
-breakpoints. That gives about 15 to 18 s a sample at tt (`make speed`). The plan must still change before
-more design: either the unit selects (60 of the 101 driven nets) get fewer kit drivers, or the long records
-(mod_sine's 288 samples, mod_dc's 160 at four corners) are split across processes from saved states. Until
-then a whole sign-off run takes over an hour on eight cores.
+not the circuit: trap with reltol 1e-3, xtrtol 7 (XSPICE otherwise forces trtol to 1), chgtol 1e-13 and
+rshunt 1e10 for the floating top plates in the operating point. A 45 us mod_dc run then took 17 s a sample
+at ss_hot with nine simulations sharing the eight cores. The plan must still change before more design:
+either the unit selects (60 of the 101 driven nets) get fewer kit drivers, or the long records are split
+across processes from saved states. Until then mod_sine's 288 samples (about 90 minutes) run outside CI
+as `make main_tt`, and mod_dc's 160 samples take about 50 minutes at each corner.
+
+**'Timestep too small' in the modulator runs.** With gear the long runs stopped at 20 to 40 us at ss_hot
+and ff_hot, always 1 or 7 ns after a clock edge, inside a comparator reset or regeneration. Slower bridge
+edges alone or input hysteresis alone did not cure it with gear. Trap with 200 ps bridge edges, and trap with
+hysteresis on the logic inputs, each ran 45 us at both corners, so the decks use trap and the bridges have
+both.
 
 ## Integrators
 
