@@ -30,6 +30,43 @@ loop is built with a quantizer gain of 3 rather than 4, which keeps a 20% drift 
   IBIAS --> bias --> ota1, ota2, VCMI
 ```
 
+## Results
+
+Figures from the whole `signoff run` of the CI rehearsal on a clean clone on 2026-12-20 (eight cores),
+schematic netlists with estimated wire loads, nominal matching. No layout is drawn yet, and the model rows
+have no model behind them yet.
+
+| Row (limit) | tt | ss_hot | ss_cold | ff_hot | From |
+| --- | --- | --- | --- | --- | --- |
+| int1_settle (<= 400 ns) | 125 | 199 | 206 | 141 | schematic, int1_settle |
+| int1_pm (>= 60 deg) | 92.9 | 92.4 | 95.0 | 85.7 | schematic, int1_loop |
+| int2_pm (>= 60 deg) | 86.9 | 91.1 | 97.4 | 82.5 | schematic, int2_loop |
+| noise at 100 C (<= 25 uVrms, stretch 15) | 19.9 | 20.2 | 20.2 | 19.8 | estimate from .noise plus kT/C, schematic |
+| supply_current (<= 200 uA) | 102.9 | | | | schematic, idd |
+| powerdown_current (<= 1 uA) | | | | 0.54 | schematic, pd |
+| halfscale (<= 0.5% FS) | stopped at 65 us | stopped at 48 us | stopped at 50 us | 0.030 (y2 mean 0.081 FS) | schematic, mod_dc |
+| wakeup (<= 10 us) | stopped at 16 us | stopped at 12 us | stopped at 18 us | 39.3 | schematic, wake |
+| main_tt (>= 65 dB) | not finished | | | | schematic, mod_sine by `make main_tt`, outside CI |
+| logic_bench, logic_reset (0) | 0, 0 | | | | RTL in Icarus |
+| sndr, sndr_mismatch, agreement, flow rows | not built | | | | |
+
+"Stopped" means ngspice ended the transient with 'timestep too small' at that simulated time, so the row has
+no figure there and stands in signoff/pending. At tt the modulator converted the half-scale input until
+65 us: 63 codes between 10 and 13, y1 within +-0.15 FS, and the 31 codes after the 32 settling samples
+average 0.33% FS above the input (a partial record, not the row's 128 codes). At ss_hot and ss_cold the
+codes widened to 7 and 15 shortly before the simulator stopped.
+
+The noise terms at tt and 100 C are 12.7 uVrms of kT/C, 12.7 of ota1 white noise (folded), 8.4 of ota1
+flicker and 1.8 of the sense pair. The bench bias reference branch reads 5.01 uA with PD low, the known
+answer of the pd bench.
+
+## Simulation time
+
+One modulator sample costs about 17 s of one ngspice thread at ss_hot (a 45 us mod_dc run with nine
+simulations sharing the eight cores, file times of its run folder), against the plan's 4 s. `make speed`
+measures it on ten samples at tt. A whole `.ci/run` of the CI rehearsal took 51 minutes 46 seconds on eight cores (140 minutes of CPU), of
+which mod_dc at ff_hot, 163 us simulated in 49 minutes, was the longest bench.
+
 ## Commands
 
 | Command | What it does |

@@ -38,7 +38,9 @@ as `make main_tt`, and mod_dc's 160 samples take about 50 minutes at each corner
 and ff_hot, always 1 or 7 ns after a clock edge, inside a comparator reset or regeneration. Slower bridge
 edges alone or input hysteresis alone did not cure it with gear. Trap with 200 ps bridge edges, and trap with
 hysteresis on the logic inputs, each ran 45 us at both corners, so the decks use trap and the bridges have
-both.
+both. The whole runs of the CI rehearsal still stopped the same way at tt (65 us), ss_hot (48 us) and
+ss_cold (50 us) in mod_dc, and at 12 to 18 us in wake. This is open. At ss the codes widened to 7 and 15 a
+few samples before the stop, so the 4u/2u latch, which decides in 17 ns at ss_hot, is the first suspect.
 
 ## Integrators
 
