@@ -91,3 +91,21 @@ def margins(frequency, loop):
         "pm_deg": 180 + phase_at_unity,
         "peak_db": float(np.max(magnitude_db[:k])),
     }
+
+
+def integrator_figures(path, beta_at_hz=1e3):
+    """Phase margin, unity-gain frequency, feedback factor and DC gain of an integrator's loop from the
+    probe read-out (va, vb, vsum, vout, idrv) of its bench."""
+    data = read_complex_wrdata(path, ["va", "vb", "vsum", "vout", "idrv"])
+    frequency = data["frequency"]
+    found = margins(frequency, tian(data["va"], data["vb"], data["idrv"]))
+
+    # the feedback factor is the capacitive divider from the outputs to the summing nodes
+    index = int(np.argmin(np.abs(np.log(frequency / beta_at_hz))))
+    beta = abs(data["vsum"][index] / data["vout"][index])
+    return {
+        "pm_deg": found["pm_deg"],
+        "ugf_mhz": found["ugf_hz"] / 1e6,
+        "beta": beta,
+        "a0_db": found["peak_db"] - 20 * np.log10(beta),
+    }
