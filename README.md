@@ -74,6 +74,7 @@ which mod_dc at ff_hot, 163 us simulated in 49 minutes, was the longest bench.
 | `make sim` | The main job: the whole modulator at tt on the half-scale input (mod_dc), printing the mean-code error, y1 and y2 means and the seconds per sample |
 | `make test` | The tests (pytest), then `signoff run signoff/hacmon.toml`, whole |
 | `make speed` | Ten modulator samples at tt on one ngspice thread, printing seconds per sample |
+| `make main_tt` | The -1 dBFS sine record at tt (mod_sine, 288 samples), too long for CI |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into build/gmid |
 | `make rtl` | The logic for d_cosim, build/rtl/hacmon_ctrl.vvp |
 
