@@ -46,7 +46,7 @@ have no model behind them yet.
 | powerdown_current (<= 1 uA) | | | | 0.54 | schematic, pd |
 | halfscale (<= 0.5% FS) | stopped at 65 us | stopped at 48 us | stopped at 50 us | 0.030 (y2 mean 0.081 FS) | schematic, mod_dc |
 | wakeup (<= 10 us) | stopped at 16 us | stopped at 12 us | stopped at 18 us | 39.3 | schematic, wake |
-| main_tt (>= 65 dB) | not finished | | | | schematic, mod_sine by `make main_tt`, outside CI |
+| main_tt (>= 65 dB) | 64.87 | | | | schematic, mod_sine by `make main_tt`, outside CI |
 | logic_bench, logic_reset (0) | 0, 0 | | | | RTL in Icarus |
 | sndr, sndr_mismatch, agreement, flow rows | not built | | | | |
 
@@ -54,7 +54,8 @@ have no model behind them yet.
 no figure there and stands in signoff/pending. At tt the modulator converted the half-scale input until
 65 us: 63 codes between 10 and 13, y1 within +-0.15 FS, and the 31 codes after the 32 settling samples
 average 0.33% FS above the input (a partial record, not the row's 128 codes). At ss_hot and ss_cold the
-codes widened to 7 and 15 shortly before the simulator stopped.
+codes widened to 7 and 15 shortly before the simulator stopped. The sine record (`make main_tt`, run once
+beside the rehearsal, 294 codes) gave 64.87 dB SINAD at tt, 0.13 dB short of the row.
 
 The noise terms at tt and 100 C are 12.7 uVrms of kT/C, 12.7 of ota1 white noise (folded), 8.4 of ota1
 flicker and 1.8 of the sense pair. The bench bias reference branch reads 5.01 uA with PD low, the known
