@@ -6,20 +6,23 @@
 // units that go to VREFP. PD resets every flop asynchronously, and after a two-flop synchronizer
 // the first three samples hold the integrators, the CMFB and the noise-shaping capacitors in reset.
 //
-// The outputs are split in two ports because ngspice's Icarus shim passes at most 32 bits a port.
+// The outputs are split in three ports because ngspice's Icarus shim passes at most 32 bits a port.
 // The 10 ps time precision lets the shim absorb the small step-backs of ngspice after an
 // asynchronous PD edge, which it reports as a time reversal error at 1 ps.
 //
-// in    = {PD, CMP, CLK16}
-// out   = {VALID, CODE[3:0], IRST, CF2, CF1, HALF, NSR, NSM, NSS, CMPCK, TOPRST, FFH, FFS, INT, SMP,
-//          BIT[3:0]}, so BIT0 is out[0] and VALID is out[21]
-// units = {~B15..~B1, A15..A1}, so A1 is units[0] and B1 is ~units[15]. B leaves the logic
-//         inverted so that a kit NOR with A can rebuild it, which holds B off until A has
-//         fallen when PD arrives during integration.
+// in      = {PD, CMP, CLK16}
+// out     = {VALID, CODE[3:0], IRST, CF2, CF1, HALF, NSR, NSM, NSS, CMPCK, TOPRST, FFH, FFS, INT,
+//            SMPT, SMP, BIT[3:0]}, so BIT0 is out[0] and VALID is out[22]
+// units_a = {AB15..AB1, A15..A1}, so A1 is units_a[0] and AB1 is units_a[15]
+// units_b = {BB15..BB1, B15..B1}, so B1 is units_b[0] and BB1 is units_b[15]
+// The unit switches take their gates straight from the bridges, so each select leaves the logic
+// with its complement. The bridges behind them make every turn-off edge faster than every
+// turn-on edge, which keeps a unit off one reference before it reaches the other.
 module hacmon_ctrl (
   input  logic [2:0]  in,
-  output logic [21:0] out,
-  output logic [29:0] units
+  output logic [22:0] out,
+  output logic [29:0] units_a,
+  output logic [29:0] units_b
 );
 
   localparam int UNITS        = 15;
@@ -28,20 +31,21 @@ module hacmon_ctrl (
   // phase vector bit positions
   localparam int P_BIT0   = 0;
   localparam int P_SMP    = 4;
-  localparam int P_INT    = 5;
-  localparam int P_FFS    = 6;
-  localparam int P_FFH    = 7;
-  localparam int P_TOPRST = 8;
-  localparam int P_CMPCK  = 9;
-  localparam int P_NSS    = 10;
-  localparam int P_NSM    = 11;
-  localparam int P_NSR    = 12;
-  localparam int P_HALF   = 13;
-  localparam int P_CF1    = 14;
-  localparam int P_CF2    = 15;
-  localparam int P_IRST   = 16;
-  localparam int P_VALID  = 17;
-  localparam int PHASES   = 18;
+  localparam int P_SMPT   = 5;
+  localparam int P_INT    = 6;
+  localparam int P_FFS    = 7;
+  localparam int P_FFH    = 8;
+  localparam int P_TOPRST = 9;
+  localparam int P_CMPCK  = 10;
+  localparam int P_NSS    = 11;
+  localparam int P_NSM    = 12;
+  localparam int P_NSR    = 13;
+  localparam int P_HALF   = 14;
+  localparam int P_CF1    = 15;
+  localparam int P_CF2    = 16;
+  localparam int P_IRST   = 17;
+  localparam int P_VALID  = 18;
+  localparam int PHASES   = 19;
 
   localparam logic [3:0] MID_CODE = 4'b1000;
 
@@ -66,6 +70,7 @@ module hacmon_ctrl (
 
     p = '0;
     p[P_SMP]    = during(h, 1, 16);
+    p[P_SMPT]   = during(h, 1, 15);
     p[P_INT]    = during(h, 17, 32);
     p[P_FFS]    = during(h, 1, 3);
     p[P_FFH]    = during(h, 4, 16);
@@ -201,7 +206,8 @@ module hacmon_ctrl (
   assign unit_a = select & {UNITS{phases[P_INT]}};
   assign unit_b = ~select & {UNITS{phases[P_INT] | ~run}};
 
-  assign out   = {phases[P_VALID], code, phases[P_IRST:0]};
-  assign units = {~unit_b, unit_a};
+  assign out     = {phases[P_VALID], code, phases[P_IRST:0]};
+  assign units_a = {~unit_a, unit_a};
+  assign units_b = {~unit_b, unit_b};
 
 endmodule

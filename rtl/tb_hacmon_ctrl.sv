@@ -47,31 +47,34 @@ module ctrl_harness #(
   logic        clk = 1'b0;
   logic        pd;
   logic        cmp = 1'b0;
-  logic [21:0] out;
-  logic [29:0] units;
+  logic [22:0] out;
+  logic [29:0] units_a, units_b;
   bit          finished = 1'b0;
 
-  hacmon_ctrl dut (.in({pd, cmp, clk}), .out(out), .units(units));
+  hacmon_ctrl dut (.in({pd, cmp, clk}), .out(out), .units_a(units_a), .units_b(units_b));
 
   // output names
-  wire        valid  = out[21];
-  wire  [3:0] code   = out[20:17];
-  wire        irst   = out[16];
-  wire        cf2    = out[15];
-  wire        cf1    = out[14];
-  wire        half   = out[13];
-  wire        nsr    = out[12];
-  wire        nsm    = out[11];
-  wire        nss    = out[10];
-  wire        cmpck  = out[9];
-  wire        toprst = out[8];
-  wire        ffh    = out[7];
-  wire        ffs    = out[6];
-  wire        int_ph = out[5];
-  wire        smp    = out[4];
-  wire  [3:0] cdac   = out[3:0];
-  wire [14:0] unit_a = units[14:0];
-  wire [14:0] unit_b = ~units[29:15];
+  wire        valid   = out[22];
+  wire  [3:0] code    = out[21:18];
+  wire        irst    = out[17];
+  wire        cf2     = out[16];
+  wire        cf1     = out[15];
+  wire        half    = out[14];
+  wire        nsr     = out[13];
+  wire        nsm     = out[12];
+  wire        nss     = out[11];
+  wire        cmpck   = out[10];
+  wire        toprst  = out[9];
+  wire        ffh     = out[8];
+  wire        ffs     = out[7];
+  wire        int_ph  = out[6];
+  wire        smpt    = out[5];
+  wire        smp     = out[4];
+  wire  [3:0] cdac    = out[3:0];
+  wire [14:0] unit_a  = units_a[14:0];
+  wire [14:0] unit_ab = units_a[29:15];
+  wire [14:0] unit_b  = units_b[14:0];
+  wire [14:0] unit_bb = units_b[29:15];
 
   // clock, held low until CLOCK_START_NS
   initial begin
@@ -94,26 +97,35 @@ module ctrl_harness #(
       $display("%m: t = %0.3f ns: %s", $realtime, what);
   endtask
 
-  function automatic int count_unknown(input logic [21:0] o, input logic [29:0] u);
+  function automatic int count_unknown(input logic [22:0] o, input logic [29:0] a,
+                                       input logic [29:0] b);
     int n = 0;
-    for (int i = 0; i < 22; i++) if ($isunknown(o[i])) n++;
-    for (int i = 0; i < 30; i++) if ($isunknown(u[i])) n++;
+    for (int i = 0; i < 23; i++) if ($isunknown(o[i])) n++;
+    for (int i = 0; i < 30; i++) if ($isunknown(a[i])) n++;
+    for (int i = 0; i < 30; i++) if ($isunknown(b[i])) n++;
     return n;
   endfunction
 
+  // each select with its complement
+  task automatic check_complements(input string where);
+    if (unit_ab !== ~unit_a) fail($sformatf("%s: AB = %b, A = %b", where, unit_ab, unit_a));
+    if (unit_bb !== ~unit_b) fail($sformatf("%s: BB = %b, B = %b", where, unit_bb, unit_b));
+  endtask
+
   // power-down state
   task automatic check_safe(input string where);
-    int n = count_unknown(out, units);
+    int n = count_unknown(out, units_a, units_b);
     if (n > 0) begin
       unknown_outputs += n;
       fail($sformatf("%s: %0d unknown outputs", where, n));
       return;
     end
-    if ({smp, int_ph, ffs, ffh, toprst, cmpck, nss, nsm, nsr, irst, half} !== '0)
+    if ({smp, smpt, int_ph, ffs, ffh, toprst, cmpck, nss, nsm, nsr, irst, half} !== '0)
       fail($sformatf("%s: a switch phase is high (out = %b)", where, out));
     if (cdac !== 4'b1000) fail($sformatf("%s: CDAC %b, expected 1000", where, cdac));
     if (unit_a !== '0) fail($sformatf("%s: A = %b, expected none", where, unit_a));
     if (unit_b !== '1) fail($sformatf("%s: B = %b, expected all", where, unit_b));
+    check_complements(where);
     if ({cf1, cf2} !== 2'b11) fail($sformatf("%s: CF1 CF2 = %b, expected 11", where, {cf1, cf2}));
     if (code !== 4'd0 || valid !== 1'b0) fail($sformatf("%s: CODE %b VALID %b", where, code, valid));
   endtask
@@ -150,12 +162,12 @@ module ctrl_harness #(
                                 input logic [14:0] expect_select);
     logic [3:0] expect_cdac;
     logic [3:0] bits;
-    bit         e_smp, e_int, e_ffs, e_ffh, e_toprst, e_half, e_cmpck, e_nss, e_nsm, e_nsr;
+    bit         e_smp, e_smpt, e_int, e_ffs, e_ffh, e_toprst, e_half, e_cmpck, e_nss, e_nsm, e_nsr;
     bit         e_cf1, e_cf2, e_irst, e_valid;
     int         n;
     string      where = $sformatf("sample %0d at tick %0.2f", sample, pos);
 
-    n = count_unknown(out, units);
+    n = count_unknown(out, units_a, units_b);
     if (n > 0) begin
       unknown_outputs += n;
       fail($sformatf("%s: %0d unknown outputs", where, n));
@@ -163,6 +175,7 @@ module ctrl_harness #(
     end
 
     e_smp    = during(pos, 0.5, 8.0);
+    e_smpt   = during(pos, 0.5, 7.5);
     e_int    = during(pos, 8.5, 16.0);
     e_ffs    = during(pos, 0.5, 1.5);
     e_ffh    = during(pos, 2.0, 8.0);
@@ -196,6 +209,7 @@ module ctrl_harness #(
     else                            expect_cdac = 4'b1000;
 
     if (smp    !== e_smp)    fail($sformatf("%s: SMP %b", where, smp));
+    if (smpt   !== e_smpt)   fail($sformatf("%s: SMPT %b", where, smpt));
     if (int_ph !== e_int)    fail($sformatf("%s: INT %b", where, int_ph));
     if (ffs    !== e_ffs)    fail($sformatf("%s: FFS %b", where, ffs));
     if (ffh    !== e_ffh)    fail($sformatf("%s: FFH %b", where, ffh));
@@ -231,8 +245,9 @@ module ctrl_harness #(
     end else if (unit_a !== '0 || unit_b !== '0) begin
       fail($sformatf("%s: A = %b B = %b outside INT", where, unit_a, unit_b));
     end
+    check_complements(where);
 
-    // R1 and R8
+    // top-plate code and unit overlap
     if (toprst && cdac !== 4'b1000) fail($sformatf("%s: CDAC %b while TOPRST", where, cdac));
     if ((unit_a & unit_b) !== '0) fail($sformatf("%s: A and B both high", where));
     if (smp && (unit_a | unit_b) !== '0) fail($sformatf("%s: SMP overlaps A or B", where));
@@ -244,9 +259,41 @@ module ctrl_harness #(
 
   always @(clk or pd) last_event = $realtime;
 
-  always @(out or units)
+  always @(out or units_a or units_b)
     if (finished == 1'b0 && $realtime != last_event && $realtime > 0.0)
       fail($sformatf("outputs changed between clock edges (out = %b)", out));
+
+  // A and B of a unit at every output event, PD edges included
+  always @(units_a or units_b)
+    if (finished == 1'b0 && $realtime > 0.0 && (unit_a & unit_b) !== '0)
+      fail($sformatf("A = %b and B = %b overlap", unit_a, unit_b));
+
+  // SMPT rises with SMP and falls half a tick before it, except when PD drops both
+  realtime smpt_rise = -1.0, smpt_fall = -1.0;
+  int      smpt_edges_checked = 0;
+
+  always @(posedge smpt) smpt_rise = $realtime;
+  always @(negedge smpt) smpt_fall = $realtime;
+
+  function automatic bit near(input realtime value, input realtime target);
+    return (value > target - 0.001) && (value < target + 0.001);
+  endfunction
+
+  always @(posedge smp)
+    if (finished == 1'b0 && pd === 1'b0) begin
+      realtime smp_rise;
+      smp_rise = $realtime;
+      #0.001;
+      if (!near(smpt_rise, smp_rise))
+        fail($sformatf("SMP rose at %0.3f ns, SMPT at %0.3f ns", smp_rise, smpt_rise));
+    end
+
+  always @(negedge smp)
+    if (finished == 1'b0 && pd === 1'b0) begin
+      smpt_edges_checked++;
+      if (!near($realtime - smpt_fall, HALF_TICK_NS))
+        fail($sformatf("SMP fell at %0.3f ns, SMPT at %0.3f ns", $realtime, smpt_fall));
+    end
 
   // one run from release: wake window, then conversions
   int usage [UNITS];
@@ -358,6 +405,9 @@ module ctrl_harness #(
       run_samples(0, SAMPLES - PD_PULSE_AT, k);
     end
 
+    if (smpt_edges_checked < SAMPLES - 1)
+      fail($sformatf("SMPT checked against SMP on %0d edges in %0d samples", smpt_edges_checked,
+                     SAMPLES));
     finished = 1'b1;
   end
 

@@ -49,7 +49,11 @@ def test_clean_logic_passes(tmp_path):
 @pytest.mark.parametrize("line, planted", [
     ("p[P_BIT0 +: 4] = during(h, 6, 17) ? sar : MID_CODE;",
      "p[P_BIT0 +: 4] = during(h, 6, 17) ? sar : 4'b0000;"),
-    ("assign units = {~unit_b, unit_a};", "assign units = {~unit_a, unit_b};"),
+    ("assign units_a = {~unit_a, unit_a};", "assign units_a = {~unit_b, unit_b};"),
+    ("assign units_b = {~unit_b, unit_b};", "assign units_b = {unit_b, unit_b};"),
+    ("assign unit_b = ~select & {UNITS{phases[P_INT] | ~run}};",
+     "assign unit_b = {UNITS{phases[P_INT] | ~run}};"),
+    ("p[P_SMPT]   = during(h, 1, 15);", "p[P_SMPT]   = during(h, 1, 16);"),
     ("if (pd) phase_fall <= '0;", "if (pd) phase_fall <= 'x;"),
 ])
 def test_planted_logic_error_is_caught(tmp_path, line, planted):
