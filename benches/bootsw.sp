@@ -141,7 +141,8 @@ iron outp1 0 pwl(0 0 2655.24n 0 2656.24n 2u 2887.19n 2u 2888.19n 0)
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(inp) v(inn) v(outp1) v(outp15) v(outn1) v(outn15) v(xp.vb) v(xp.vbb) v(xp.g) v(xp.x) v(xp.nx) v(xp.ng) v(vdda) v(smp) v(smpb) v(pd) i(vdda)
+save v(inp) v(inn) v(outp1) v(outp15) v(outn1) v(outn15) v(xp.vb) v(xp.vbb) v(xp.g) v(xp.x) v(xp.nx) v(xp.ng)
++ v(xp.gl) v(xp.dp) v(xp.dis) v(xn.g) v(xn.dis) v(vdda) v(smp) v(smpb) v(pd) i(vdda)
 tran 1n 5387.72n
 
 * tracking error at the end of the second window, against the unloaded input before it
@@ -238,7 +239,7 @@ let pair = vecmax(abs(v(xp.vb) - v(xp.vbb)))
 if pair > vmax
   let vmax = pair
 end
-let pair = vecmax(abs(v(xp.vbb) - v(smpb)))
+let pair = vecmax(abs(v(xp.vbb) - v(xp.dis)))
 if pair > vmax
   let vmax = pair
 end
@@ -258,8 +259,41 @@ let pair = vecmax(abs(v(inp) - v(outp1)))
 if pair > vmax
   let vmax = pair
 end
+let pair = vecmax(abs(v(xp.g) - v(xp.gl)))
+if pair > vmax
+  let vmax = pair
+end
+let pair = vecmax(abs(v(xp.dis) - v(xp.gl)))
+if pair > vmax
+  let vmax = pair
+end
+let pair = vecmax(abs(v(xp.dp) - v(smp)))
+if pair > vmax
+  let vmax = pair
+end
+let pair = vecmax(abs(v(xp.dis) - v(smp)))
+if pair > vmax
+  let vmax = pair
+end
 let vmax_dev_v = vmax
 echo "vmax_dev_v = $&vmax_dev_v"
+
+* boosted gate over the input when vbb starts to fall, the larger of the two sides
+* A negative value means the gate is already below the input, so the switches are off.
+let half = vecmax(v(vdda)) / 2
+meas tran tdisp when v(xp.dis)=$&half rise=1 from=1922.76n
+meas tran tdisn when v(xn.dis)=$&half rise=1 from=1922.76n
+let t1 = tdisp
+let t2 = tdisn
+meas tran gdisp find v(xp.g) at=$&t1
+meas tran idisp find v(inp) at=$&t1
+meas tran gdisn find v(xn.g) at=$&t2
+meas tran idisn find v(inn) at=$&t2
+let gate_over_in_v = gdisp - idisp
+if gdisn - idisn > gate_over_in_v
+  let gate_over_in_v = gdisn - idisn
+end
+echo "gate_over_in_v = $&gate_over_in_v"
 
 * VDDA current of both sides, running and powered down
 meas tran irun avg i(vdda) from=1434.44n to=3387.72n

@@ -40,7 +40,9 @@ xi2 X XB VD 0 sg13g2_inv_4
 * Sample 1 takes u = -0.5 with every unit on B, so y1 goes to +0.5 FS. Sample 2 takes u = 0
 * with every unit on A (y1 steps by -1 FS), sample 3 takes u = 0 on B (+1 FS). The integrating
 * phases of samples 2 and 3 are held for a second sample so that the final values are settled.
+* SMPT takes the top plates off VCMI half a tick before SMP opens the samplers, as in the loop.
 vsmp smp_s 0 pwl(0 {vddd} {8*tk} {vddd} {8*tk+er} 0 {16.5*tk} 0 {16.5*tk+er} {vddd} {24*tk} {vddd} {24*tk+er} 0 {32.5*tk} 0 {32.5*tk+er} {vddd} {40*tk} {vddd} {40*tk+er} 0 {64.5*tk} 0 {64.5*tk+er} {vddd} {72*tk} {vddd} {72*tk+er} 0)
+vsmpt smpt_s 0 pwl(0 {vddd} {7.5*tk} {vddd} {7.5*tk+er} 0 {16.5*tk} 0 {16.5*tk+er} {vddd} {23.5*tk} {vddd} {23.5*tk+er} 0 {32.5*tk} 0 {32.5*tk+er} {vddd} {39.5*tk} {vddd} {39.5*tk+er} 0 {64.5*tk} 0 {64.5*tk+er} {vddd} {71.5*tk} {vddd} {71.5*tk+er} 0)
 vint int_s 0 pwl(0 0 {8.5*tk} 0 {8.5*tk+er} {vddd} {16*tk} {vddd} {16*tk+er} 0 {24.5*tk} 0 {24.5*tk+er} {vddd} {32*tk} {vddd} {32*tk+er} 0 {40.5*tk} 0 {40.5*tk+er} {vddd} {64*tk} {vddd} {64*tk+er} 0 {72.5*tk} 0 {72.5*tk+er} {vddd} {96*tk} {vddd} {96*tk+er} 0)
 vcf1 cf1_s 0 pwl(0 {vddd} {16*tk} {vddd} {16*tk+er} 0 {16.5*tk} 0 {16.5*tk+er} {vddd} {24*tk} {vddd} {24*tk+er} 0 {32.5*tk} 0 {32.5*tk+er} {vddd} {40*tk} {vddd} {40*tk+er} 0 {64.5*tk} 0 {64.5*tk+er} {vddd} {72*tk} {vddd} {72*tk+er} 0)
 vcf2 cf2_s 0 pwl(0 {vddd} {16*tk} {vddd} {16*tk+er} 0 {24.5*tk} 0 {24.5*tk+er} {vddd} {32*tk} {vddd} {32*tk+er} 0 {40.5*tk} 0 {40.5*tk+er} {vddd} {64*tk} {vddd} {64*tk+er} 0 {72.5*tk} 0 {72.5*tk+er} {vddd} {96*tk} {vddd} {96*tk+er} 0)
@@ -51,6 +53,7 @@ vffs ffs_s 0 pwl(0 {vddd} {1.5*tk} {vddd} {1.5*tk+er} 0 {16.5*tk} 0 {16.5*tk+er}
 vffh ffh_s 0 pwl(0 0 {2*tk} 0 {2*tk+er} {vddd} {8*tk} {vddd} {8*tk+er} 0 {18*tk} 0 {18*tk+er} {vddd} {24*tk} {vddd} {24*tk+er} 0 {34*tk} 0 {34*tk+er} {vddd} {40*tk} {vddd} {40*tk+er} 0 {66*tk} 0 {66*tk+er} {vddd} {72*tk} {vddd} {72*tk+er} 0)
 vpd pd_s 0 0
 xdsmp smp_s smp smpb dvdd drv
+xdsmpt smpt_s smpt smptb dvdd drv
 xdint int_s int intb dvdd drv
 xdcf1 cf1_s cf1 cf1b dvdd drv
 xdcf2 cf2_s cf2 cf2b dvdd drv
@@ -102,11 +105,11 @@ xsun14 UN14 unin smp smpb vdda sampler
 xsun15 UN15 unin smp smpb vdda sampler
 
 * first integrator
-xint1 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UN1 UN2 UN3 UN4 UN5 UN6 UN7 UN8 UN9 UN10 UN11 UN12 UN13 UN14 UN15 y1p y1n smp smpb int intb a a a a a a a a a a a a a a a ab ab ab ab ab ab ab ab ab ab ab ab ab ab ab b b b b b b b b b b b b b b b bb bb bb bb bb bb bb bb bb bb bb bb bb bb bb
+xint1 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UN1 UN2 UN3 UN4 UN5 UN6 UN7 UN8 UN9 UN10 UN11 UN12 UN13 UN14 UN15 y1p y1n smpt smptb int intb a a a a a a a a a a a a a a a ab ab ab ab ab ab ab ab ab ab ab ab ab ab ab b b b b b b b b b b b b b b b bb bb bb bb bb bb bb bb bb bb bb bb bb bb bb
 + irst irstb cf1 cf1b cf2 cf2b pda pdab refp refn cmref vcmi vbp vbpc vbn vdda 0 int1
 
 * next stage, second integrator
-xint2 y1p y1n y2p y2n smp smpb int intb irst irstb cf1 cf1b cf2 cf2b pda pdab cmref vcmi vbp vbpc vbn vdda 0 int2
+xint2 y1p y1n y2p y2n smp smpb smpt int intb irst irstb cf1 cf1b cf2 cf2b pda pdab cmref vcmi vbp vbpc vbn vdda 0 int2
 
 * quantizer summing capacitors Cf1 and Cf2 with their bottom-plate switches
 .subckt cfload Y TOP FFS FFSB FFH FFHB CM VDDA

@@ -25,6 +25,7 @@ xi2 X XB VD 0 sg13g2_inv_4
 .ends drv
 vhi hi 0 {vddd}
 xdsmp 0 smp smpb dvdd drv
+xdsmpt 0 smpt smptb dvdd drv
 xdint hi int intb dvdd drv
 xdcf1 0 cf1 cf1b dvdd drv
 xdcf2 hi cf2 cf2b dvdd drv
@@ -36,7 +37,7 @@ ry1p y1p cmref 1k
 ry1n y1n cmref 1k
 
 * int2 with the loop opened between ota2 and its feedback network
-xnet y1p y1n sump sumn y2p y2n smp smpb int intb irst irstb cmref vcmi vdda 0 int2_net
+xnet y1p y1n sump sumn y2p y2n smp smpb smpt int intb irst irstb cmref vcmi vdda 0 int2_net
 xota sumn sump oap oan cmc cmref vbp vbpc vbn cf1 cf1b cf2 cf2b pda pdab vdda 0 ota2
 
 * quantizer's Cf2 with its switches open in this phase

@@ -34,6 +34,7 @@ xi2 X XB VD 0 sg13g2_inv_4
 .ends drv
 vhi hi 0 {vddd}
 xdsmp 0 smp smpb dvdd drv
+xdsmpt 0 smpt smptb dvdd drv
 xdint hi int intb dvdd drv
 xdcf1 0 cf1 cf1b dvdd drv
 xdcf2 hi cf2 cf2b dvdd drv
@@ -81,7 +82,7 @@ xsun14 UN14 unin smp smpb vdda sampler
 xsun15 UN15 unin smp smpb vdda sampler
 
 * int1, split only so that the DC helpers below can reach the CMFB node
-xnet UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UN1 UN2 UN3 UN4 UN5 UN6 UN7 UN8 UN9 UN10 UN11 UN12 UN13 UN14 UN15 sump sumn y1p y1n smp int a a a a a a a a a a a a a a a ab ab ab ab ab ab ab ab ab ab ab ab ab ab ab b b b b b b b b b b b b b b b bb bb bb bb bb bb bb bb bb bb bb bb bb bb bb
+xnet UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UN1 UN2 UN3 UN4 UN5 UN6 UN7 UN8 UN9 UN10 UN11 UN12 UN13 UN14 UN15 sump sumn y1p y1n smpt int a a a a a a a a a a a a a a a ab ab ab ab ab ab ab ab ab ab ab ab ab ab ab b b b b b b b b b b b b b b b bb bb bb bb bb bb bb bb bb bb bb bb bb bb bb
 + irst irstb refp refn vcmi vdda 0 int1_net
 xota sumn sump y1p y1n cmc cmref vbp vbpc vbn cf1 cf1b cf2 cf2b pda pdab vdda 0 ota1
 
