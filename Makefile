@@ -20,16 +20,16 @@ build/rtl/hacmon_ctrl.vvp: rtl/hacmon_ctrl.sv
 # main job: the modulator at tt on the half-scale input
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt
-	$(PYTHON) scripts/seconds_per_sample.py build/signoff/hacmon.sim.mod_dc/spec/mod_dc/tt 163e-6
+	$(PYTHON) scripts/speed.py build/signoff/hacmon.sim.mod_dc/spec/mod_dc/tt 163e-6
 
-# ten full-modulator samples on one ngspice thread
+# cost of a modulator sample on one ngspice thread
 speed: rtl
 	$(SIGNOFF) sim benches/speed.toml speed --corner tt
-	$(PYTHON) scripts/seconds_per_sample.py build/signoff/speed.sim.speed/spec/speed/tt 10.7e-6
+	$(PYTHON) scripts/speed.py build/signoff/speed.sim.speed/spec/speed/tt 10.7e-6
 
-# the 288-sample transistor sine record at tt, too long for CI
+# the 288-sample sine record at tt alone
 main_tt: rtl
-	$(SIGNOFF) sim benches/long.toml mod_sine --corner tt
+	$(SIGNOFF) sim $(CONFIG) mod_sine --corner tt
 
 test: pytest signoff
 

@@ -33,9 +33,13 @@ rref bias_sink 0 100meg
 xpdb pdb_bias PD VDIG 0 sg13g2_inv_1
 
 * CLK16 with 1 ns edges
-* The edges must set breakpoints: a sine clock let the logic see CLK16 only at the next accepted time
-* point, up to 25 ns late, and CMPCK strobes came out 6 to 43 ns long.
-vclk clk_s 0 pulse(0 {vddd} 0 1n 1n 29.5176n 61.0352n)
+* The XSPICE square source marks its corners as temporary breakpoints, so the step lands on every edge
+* (a sine clock let the logic see CLK16 up to 25 ns late) without the cut to a tenth that ngspice applies
+* after each permanent breakpoint of a pulse source. A half tick with no logic event then takes 5 time
+* points instead of 13.
+aclk 0 clk_s clock16
+.model clock16 square(cntl_array=[-1 1] freq_array=[16.384e6 16.384e6] out_low=0 out_high={vddd}
++ duty_cycle=0.5 rise_time=1n fall_time=1n)
 rclk clk_s CLK16 50
 
 .ends harness

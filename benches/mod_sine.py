@@ -1,6 +1,8 @@
-"""SINAD of the sinc3/16-filtered codes of a -1 dBFS sine against a fitted sine."""
+"""SINAD of the sinc3/16-filtered codes of a -1 dBFS sine against a fitted sine, beside the ideal loop's."""
 
-from hacmon import bench, codes, sinad
+import numpy as np
+
+from hacmon import bench, codes, model, sinad
 from hacmon.spicedata import DataError, read_wrdata
 
 SETTLE = 32
@@ -8,19 +10,30 @@ COUNT = 256
 TONE_HZ = 4000.0
 NAMES = ["code3", "code2", "code1", "code0", "valid", "inp", "inn"]
 
+# The units stop tracking at tick 7.5, one tick after VALID rises.
+SAMPLING_DELAY = 1.0 * bench.TICK
+
 
 def measure():
     data = read_wrdata(bench.run_folder() / "mod_sine.dat", NAMES)
-    _, found = codes.sample_codes(data, bench.parameter("vddd"), delay=0.75 * bench.TICK)
+    edges, found = codes.sample_codes(data, bench.parameter("vddd"), delay=0.75 * bench.TICK)
     if len(found) < SETTLE + COUNT:
         raise DataError(f"{len(found)} codes, need {SETTLE + COUNT}")
 
     # every code feeds the filter; only words whose window lies in the kept samples are fitted
     record = codes.level(found[:SETTLE + COUNT])
-    return {
-        "sinad_db": sinad.sinad_db(record, 1 / bench.SAMPLE, TONE_HZ, 16, SETTLE),
-        "codes": len(found),
-    }
+    rate = 1 / bench.SAMPLE
+    figures = {"sinad_db": sinad.sinad_db(record, rate, TONE_HZ, 16, SETTLE), "codes": len(found)}
+
+    # the ideal loop on the same input samples, through the same measurement
+    instants = edges[:SETTLE + COUNT] + SAMPLING_DELAY
+    if instants[-1] > data["time"][-1]:
+        raise DataError("the record ends before the last sampling instant")
+    u = np.interp(instants, data["time"], data["inp"] - data["inn"]) / bench.FULL_SCALE_V
+    ideal = codes.level(model.run(model.Loop(), u))
+    figures["ideal_sinad_db"] = sinad.sinad_db(ideal, rate, TONE_HZ, 16, SETTLE)
+    figures["input_peak_fs"] = float(np.max(np.abs(u[SETTLE:])))
+    return figures
 
 
 if __name__ == "__main__":

@@ -1,46 +1,24 @@
-mod_sine: whole modulator, -1 dBFS 4 kHz sine through the sense pair, 32 + 256 samples
-.include $ROOT/benches/harness.sp
-.include $ROOT/cells/ctrl.sp
-.include $ROOT/cells/int1.sp
-.include $ROOT/cells/int2.sp
-.include $ROOT/cells/hacmon.sp
-
-* whole-modulator settings
-* rshunt gives the floating top plates and summing nodes a DC path for the operating point, and
-* xtrtol keeps the digital bridges from forcing trtol to 1; both cut the time per sample. Gear stopped on
-* 'timestep too small' during comparator regeneration at ss_hot and ff_hot, and trap did not.
-* rshunt at 1e10 leaks 60 pA a node, about what the junctions leak at 100 C.
-.options method=trap reltol=1e-3 rshunt=1e10 xtrtol=7 chgtol=1e-13 itl4=50
-
-xbench vdda vdig ibias refp refn cmref clk16 pd harness
+mod_sine: whole modulator, -1.00 dBFS 4 kHz sine through the sense pair, 32 + 256 samples
+.include $ROOT/benches/modulator.sp
 
 * power-down released at 0.5 us
 vpd pd_s 0 pwl(0 {vddd} 0.5u {vddd} 0.502u 0)
 rpd pd_s pd 1k
 
-* replica current, 30 uA at full scale, -1 dBFS at 4 kHz
-iin inn inp dc 0 sin(0 26.738u 4k 0.5u)
-rsrc inp inn 1meg
-csrc inp inn 0.5p
-
-xdut inp inn clk16 pd ibias code3 code2 code1 code0 valid refp refn cmref vdda vdig 0 hacmon
-
-* power-up state of the comparator's SR latch
-* Its two stable states are symmetric, so the operating point lands on the metastable one and
-* stays there while CMPCK is held low; a real latch powers up in one of its states.
-.ic v(xdut.cmp)=0
-
-* output pin loads
-cload3 code3 0 20f
-cload2 code2 0 20f
-cload1 code1 0 20f
-cload0 code0 0 20f
-cloadv valid 0 20f
+* replica current for 0.53476 V peak, -1.00 dBFS of 0.6 V
+* A copy of the sense pair carries 10 uA, and the input current is scaled by the voltage across it, so
+* the amplitude at the modulator input holds at every resistor corner. The last term feeds the
+* source's own 1 MOhm.
+xsref sref_p sref_n sref_cm 0 sense
+vsref sref_cm 0 {vcm}
+isref sref_n sref_p dc 10u
+bin inn inp i = 0.534757 * sin(2 * pi * 4000 * time) * (10u / (v(sref_p) - v(sref_n)) + 1e-6)
 
 .control
 set num_threads=1
 save v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn)
 tran 7.62939n 291u 0 30n
+rusage all > rusage.log
 linearize v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn)
 wrdata mod_sine.dat v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn)
 .endc

@@ -1,22 +1,105 @@
-"""Seconds of one ngspice thread per modulator sample, from a run folder's file times."""
+"""Cost of a whole-modulator run: ngspice's own statistics per simulated sample, and its PSP instances."""
 
+import re
 from pathlib import Path
 
 from hacmon.spicedata import DataError
 
 SAMPLE = 16 / 16.384e6
+KIT_MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+STATISTICS = {
+    "points": r"^\s*Accepted timepoints\s*=\s*(\S+)",
+    "iterations": r"^\s*Transient iterations\s*=\s*(\S+)",
+    "seconds": r"^\s*Transient analysis time\s*=\s*(\S+)",
+}
 
 
-def seconds_per_sample(folder, simulated_seconds):
-    """Wall seconds from the deck being written to the log's last line, operating point included,
-    over the samples simulated."""
-    deck, log = Path(folder) / "run.sp", Path(folder) / "run.log"
-    for path in (deck, log):
+def run_statistics(text):
+    """Accepted time points, transient Newton iterations and transient seconds from `rusage all`."""
+    if re.search(r"timestep too small", text, re.IGNORECASE):
+        raise DataError("the transient stopped on 'timestep too small'")
+    found = {}
+    for name, pattern in STATISTICS.items():
+        match = re.search(pattern, text, re.MULTILINE)
+        if match is None:
+            raise DataError(f"no '{name}' line in the statistics")
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise DataError(f"unreadable {name}: {match.group(1)}") from None
+        if found[name] <= 0:
+            raise DataError(f"{name} is {found[name]}")
+    return found
+
+
+def per_sample(statistics, simulated_seconds):
+    """Each statistic divided by the number of modulator samples simulated."""
+    if simulated_seconds <= 0:
+        raise DataError("no simulated time")
+    samples = simulated_seconds / SAMPLE
+    return {name: value / samples for name, value in statistics.items()}
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments removed, in lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return [line.lower() for line in lines]
+
+
+def instance_count(texts, leaves=KIT_MOSFETS):
+    """Instances of the `leaves` subcircuits that the top level of the deck reaches, through every call."""
+    definitions = {}
+    top = []
+    current = None
+    for line in logical_lines("\n".join(texts)):
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            definitions[current] = []
+        elif words[0] == ".ends":
+            current = None
+        elif words[0].startswith("x"):
+            called = [word for word in words[1:] if "=" not in word][-1]
+            (definitions[current] if current else top).append(called)
+
+    memo = {}
+
+    def count(name, depth=0):
+        if name in leaves:
+            return 1
+        if name not in definitions:
+            return 0
+        if depth > 50:
+            raise DataError(f"subcircuit {name} calls itself")
+        if name not in memo:
+            memo[name] = sum(count(called, depth + 1) for called in definitions[name])
+        return memo[name]
+
+    total = sum(count(name) for name in top)
+    if total == 0:
+        raise DataError("the deck reaches no kit MOSFET")
+    return total
+
+
+def run_folder_figures(folder, simulated_seconds, statistics_file="rusage.log"):
+    """Per-sample statistics and the PSP instance count of one run folder."""
+    folder = Path(folder)
+    paths = [folder / statistics_file, folder / "run.sp"]
+    for path in paths:
         if not path.is_file():
             raise DataError(f"{path} not found")
-    elapsed = log.stat().st_mtime - deck.stat().st_mtime
-    if elapsed <= 0:
-        raise DataError("the log is older than the deck")
-    if "Simulation executed" not in log.read_text():
-        raise DataError(f"{log} shows no finished simulation")
-    return elapsed / (simulated_seconds / SAMPLE)
+    figures = per_sample(run_statistics(paths[0].read_text()), simulated_seconds)
+    netlists = [paths[1].read_text()]
+    if (folder / "cells.spice").is_file():
+        netlists.append((folder / "cells.spice").read_text())
+    figures["psp_instances"] = instance_count(netlists)
+    return figures

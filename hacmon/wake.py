@@ -1,43 +1,70 @@
-"""Wake-up time: common modes settled and codes out of reset."""
+"""Wake-up time: common modes read once a sample, settled, and codes out of reset."""
 
 import numpy as np
 
 from hacmon.spicedata import DataError
 
+TICK = 1 / 16.384e6
+SAMPLE = 16 * TICK
 
-def settled_value(time, signal, window):
-    """Mean of `signal` over the last `window` seconds of the record."""
-    tail = time >= time[-1] - window
-    if np.count_nonzero(tail) < 2:
-        raise DataError("the settled window holds fewer than two points")
-    return np.mean(signal[tail])
-
-
-def entry_time(time, signal, target, band):
-    """First time after which `signal` stays within `band` of `target`."""
-    outside = np.nonzero(np.abs(signal - target) > band)[0]
-    if len(outside) == 0:
-        return time[0]
-    last = outside[-1]
-    if last == len(time) - 1:
-        raise DataError("the signal is outside its band at the end of the record")
-    return time[last + 1]
+# VALID rises at tick 6.5 of its sample; the reading is taken at tick 15.9, just before int1's
+# integrating window ends, so every reading sees the same point of the switching cycle.
+VALID_TICK = 6.5
+READ_TICK = 15.9
 
 
-def wake_time(time, common_modes, valid, release, vddd, band=5e-3, window=5e-6):
-    """Time from PD release until every common mode has settled within `band` and VALID first rises."""
+def first_rise(time, signal, threshold, after):
+    """First time after `after` where `signal` goes above `threshold`, interpolated."""
+    above = signal > threshold
+    rising = np.nonzero(~above[:-1] & above[1:] & (time[1:] > after))[0]
+    if len(rising) == 0:
+        raise DataError("the signal never rises after release")
+    k = rising[0]
+    return time[k] + (threshold - signal[k]) / (signal[k + 1] - signal[k]) * (time[k + 1] - time[k])
+
+
+def reading_times(time, valid, vddd, release):
+    """Instants at tick 15.9 of every sample from release to the end of the record.
+
+    The sample grid is anchored on the first VALID edge and extended back to release, because the
+    tick counter runs through the reset samples while VALID is held low.
+    """
     if not np.all(np.isfinite(valid)):
         raise DataError("non-finite VALID")
-    after = time > release
-    times = []
-    for name, signal in common_modes.items():
-        if not np.all(np.isfinite(signal)):
-            raise DataError(f"non-finite {name}")
-        target = settled_value(time, signal, window)
-        times.append(entry_time(time[after], signal[after], target, band))
+    anchor = first_rise(time, valid, vddd / 2, release) + (READ_TICK - VALID_TICK) * TICK
+    first = anchor - np.floor((anchor - release) / SAMPLE) * SAMPLE
+    instants = np.arange(first, time[-1], SAMPLE)
+    if len(instants) < 2:
+        raise DataError("the record holds fewer than two samples after release")
+    return instants
 
-    high = np.nonzero(after & (valid > vddd / 2))[0]
-    if len(high) == 0:
-        raise DataError("VALID never rises after release")
-    times.append(time[high[0]])
+
+def entry_index(readings, target, band):
+    """Index of the first reading from which every later reading lies within `band` of `target`."""
+    outside = np.nonzero(np.abs(readings - target) > band)[0]
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(readings) - 1:
+        raise DataError("the last reading is outside its band")
+    return outside[-1] + 1
+
+
+def wake_time(instants, readings, first_valid, release, band=5e-3, settled_count=16):
+    """Time from release until every common mode has entered its band for good and VALID has risen.
+
+    `readings` maps a name to one reading a sample at `instants`. The settled value of each is the
+    mean of its last `settled_count` readings.
+    """
+    instants = np.asarray(instants, dtype=float)
+    times = [first_valid]
+    for name, values in readings.items():
+        values = np.asarray(values, dtype=float)
+        if len(values) != len(instants):
+            raise DataError(f"{name}: {len(values)} readings for {len(instants)} instants")
+        if not np.all(np.isfinite(values)):
+            raise DataError(f"non-finite {name}")
+        if len(values) < settled_count + 1:
+            raise DataError(f"{name}: {len(values)} readings, need more than {settled_count}")
+        target = np.mean(values[-settled_count:])
+        times.append(instants[entry_index(values, target, band)])
     return max(times) - release

@@ -1,38 +1,74 @@
-import os
-
 import pytest
 
 from hacmon import speed
 from hacmon.spicedata import DataError
 
+STATISTICS = """Total iterations = 10135
+Transient iterations = 9000
+Accepted timepoints = 3000
+Rejected timepoints = 62
+Total analysis time (seconds) = 62.1
+Transient analysis time = 50.0
+"""
 
-def run_folder(tmp_path, deck_time, log_time, log_text="Note: Simulation executed from .control section\n"):
-    (tmp_path / "run.sp").write_text("deck\n")
-    (tmp_path / "run.log").write_text(log_text)
-    os.utime(tmp_path / "run.sp", (deck_time, deck_time))
-    os.utime(tmp_path / "run.log", (log_time, log_time))
-    return tmp_path
+DECK = """* two levels
+.subckt inv y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u
+.ends inv
+.subckt pair y a vdd vss
+x1 m a vdd vss inv
+x2 y m vdd vss inv ; second stage
+xc y vss cap_cmim w=5u l=5u
+.ends pair
+x3 out in vdd 0 pair
+xtop b in vdd 0
++ inv
+xdev c in vdd vdd sg13_lv_pmos w=2u l=1u
+"""
 
 
-def test_known_rate(tmp_path):
-    # 200 s over 100 samples of 976.5625 ns
-    folder = run_folder(tmp_path, 1000.0, 1200.0)
-    assert speed.seconds_per_sample(folder, 100 * speed.SAMPLE) == pytest.approx(2.0)
+def test_statistics_known_answer():
+    found = speed.run_statistics(STATISTICS)
+    assert found == {"points": 3000, "iterations": 9000, "seconds": 50.0}
 
 
-def test_log_older_than_deck_fails(tmp_path):
-    folder = run_folder(tmp_path, 1200.0, 1000.0)
+def test_per_sample_divides_by_samples():
+    found = speed.per_sample({"seconds": 50.0, "points": 3000}, 10 * speed.SAMPLE)
+    assert found["seconds"] == pytest.approx(5.0)
+    assert found["points"] == pytest.approx(300)
+
+
+def test_timestep_too_small_fails():
     with pytest.raises(DataError):
-        speed.seconds_per_sample(folder, 100 * speed.SAMPLE)
+        speed.run_statistics("doAnalyses: TRAN:  Timestep too small; time = 6.5e-05\n" + STATISTICS)
 
 
-def test_unfinished_run_fails(tmp_path):
-    folder = run_folder(tmp_path, 1000.0, 1200.0, log_text="doAnalyses: TRAN:  Timestep too small\n")
+def test_missing_statistic_fails():
     with pytest.raises(DataError):
-        speed.seconds_per_sample(folder, 100 * speed.SAMPLE)
+        speed.run_statistics(STATISTICS.replace("Accepted timepoints = 3000\n", ""))
 
 
-def test_missing_log_fails(tmp_path):
-    (tmp_path / "run.sp").write_text("deck\n")
+def test_garbled_statistic_fails():
     with pytest.raises(DataError):
-        speed.seconds_per_sample(tmp_path, 1e-6)
+        speed.run_statistics(STATISTICS.replace("= 3000", "= many"))
+
+
+def test_instances_through_every_level():
+    # pair holds 4, inv holds 2, plus one device at the top
+    assert speed.instance_count([DECK]) == 7
+
+
+def test_instances_split_over_files():
+    head, tail = DECK.split("x3 out")
+    assert speed.instance_count([head, "x3 out" + tail]) == 7
+
+
+def test_deck_without_devices_fails():
+    with pytest.raises(DataError):
+        speed.instance_count(["* empty\nr1 a 0 1k\n"])
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(DataError):
+        speed.run_folder_figures(tmp_path, 1e-6)
