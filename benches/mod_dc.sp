@@ -6,12 +6,14 @@ vpd pd_s 0 pwl(0 {vddd} 0.5u {vddd} 0.502u 0)
 rpd pd_s pd 1k
 
 * replica current for +0.3 V
-* A copy of the sense pair carries 10 uA, and the input current is scaled by the voltage across it, so
-* the modulator sees half scale at every resistor corner. The last term feeds the source's own 1 MOhm.
+* A copy of the sense pair at this corner carries the current that 0.3 V drives through it, and the
+* input current copies it, so the modulator sees half scale at every resistor corner. The 0.3 uA
+* feeds the source's own 1 MOhm.
 xsref sref_p sref_n sref_cm 0 sense
-vsref sref_cm 0 {vcm}
-isref sref_n sref_p dc 10u
-bin inn inp i = 0.3 * (10u / (v(sref_p) - v(sref_n)) + 1e-6)
+vsref_cm sref_cm 0 {vcm}
+vsref sref_p sref_n dc 0.3
+fin inn inp vsref -1
+iload inn inp dc 0.3u
 
 .control
 set num_threads=1

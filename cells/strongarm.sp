@@ -1,4 +1,4 @@
-* StrongARM comparator with 1x and 4x input pairs and SR latch
+* StrongARM comparator with 1x and 4x input pairs and a gated NAND latch
 .subckt strongarm IN1P IN1N IN4P IN4N CK CKB OUTP OUTN VDDA VSSA
 
 * tail
@@ -23,10 +23,11 @@ xb4d dr IN4N tail VSSA sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u p
 xb4e dr IN4N tail VSSA sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * cross-coupled latch
-* Keep the latch slow. With a regeneration time constant far below the time steps of the
-* modulator runs, ngspice's implicit integration holds ol and or on the metastable point and the
-* SR latch then decides by its own state, which looked like a 45 mV offset in the loop.
-xnl ol or dl VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; L 2u for a regeneration slower than the modulator runs' time steps
+* Kept slow at L 2u. After a strobe the modulator runs take 0.2 to 0.5 ns steps, and with a
+* minimum-length latch, which regenerates with a time constant of tens of picoseconds, the implicit
+* integration held ol and or on their metastable point: 27 of 100 strobes went undecided in a 25 us
+* run at tt. The gated set and reset below make the slow latch's falling common mode harmless.
+xnl ol or dl VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uV decides in 20.7 ns at ss_cold, 9.8 ns before the strobe ends (cmp bench)
 xnr or ol dr VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpl ol or VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpr or ol VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -38,22 +39,37 @@ xrdl dl CK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xrdr dr CK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * buffers
-* The latch must not load ol and or directly. Its gate capacitance follows its stored state
-* and gave a hysteresis of about 19 mV toward the last decision.
-xbnl olb ol VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small load on ol
-xbpl olb ol VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbnr orb or VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbpr orb or VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Strong NMOS and weak PMOS put the threshold at 0.36 to 0.40 V (DC sweep at the four corners), so
+* two outputs that sink together before they part mostly still read high.
+xbnl olb ol VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; vth 0.32 V at L 0.5u (nmos_ss_0)
+xbpl olb ol VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbnr orb or VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbpr orb or VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* SR latch of two NOR gates
-* ol falls when the positive inputs win, so olb sets OUTP.
-xsp1 OUTP orb sp VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair, twice the NMOS width
-xsp2 sp OUTN VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsn1 OUTP orb VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives one gate of logic
-xsn2 OUTP OUTN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrp1 OUTN olb rp VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrp2 rp OUTP VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrn1 OUTN olb VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrn2 OUTN OUTP VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* gated set and reset, active low
+* Set needs ol low through its buffer and or still high at the NAND's own threshold, 0.53 to
+* 0.63 V in the same sweep, and reset the reverse, so the two are never asserted together.
+* The latch node drives the bottom device of each stack, whose source and drain sit at VSSA
+* while CK is low whatever the stored state, so this load carries no memory of the last decision.
+xsp1 setb olb VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsp2 setb or VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small load on or
+xsn1 setb olb sx VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsn2 sx or VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrp1 resetb orb VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrp2 resetb ol VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrn1 resetb orb rx VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrn2 rx ol VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* SR latch of two NAND gates
+* ol falls when the positive inputs win, so setb raises OUTP. A NAND latch passes through both
+* outputs high when it flips, never both low.
+xlp1 OUTP setb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives one gate of logic
+xlp2 OUTP OUTN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xln1 OUTP setb lx VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, as wide as the PMOS
+xln2 lx OUTN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp1 OUTN resetb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp2 OUTN OUTP VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn1 OUTN resetb mx VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn2 mx OUTP VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends strongarm

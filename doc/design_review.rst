@@ -1,9 +1,10 @@
 Plan review findings
 ====================
 
-The plan was reviewed once before design work, by reviewers who worked concrete cases through it. Each
-finding below names the case that failed, how bad it was, what the plan does about it and the test or run
-that now covers it. "Not built yet" names the part that will carry the check.
+The plan was reviewed before design work (R1 to R13) and again at the first landing (R14 to R23), each
+time by reviewers who worked concrete cases through it. Each finding below names the case that failed, how
+bad it was, what was done about it and the test or run that now covers it. "Not built yet" names the part
+that will carry the check, and that part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +19,7 @@ that now covers it. "Not built yet" names the part that will carry the check.
      - CDAC code during top-plate sampling not fixed; a SAR reset to 0000 moves every threshold by 8 LSB and parks y2 near +0.63 FS
      - breaks function
      - CDAC held at 1000 while the top plate samples; SAR register resets to 1000
-     - ``rtl/tb_hacmon_ctrl.sv`` asserts BIT = 1000 whenever TOPRST is high; ``mod_dc`` prints ``y2_mean_fs`` at every corner
+     - ``rtl/tb_hacmon_ctrl.sv`` asserts BIT = 1000 whenever TOPRST is high; ``mod_dc`` prints ``y2_mean_fs`` at each corner where its transient completes (see the README for which)
    * - R2
      - Filtering only the 256 kept codes puts the sinc3 start-up into the sine fit (11 to 42 dB on ideal codes)
      - breaks main_tt
@@ -43,12 +44,12 @@ that now covers it. "Not built yet" names the part that will carry the check.
      - CMFB capacitors discharge in power-down, so the common modes need 12 to 20 us after wake-up
      - breaks wakeup
      - CMFB capacitors forced to their working voltage during PD and the reset window
-     - ``wake`` at every corner from the power-down operating point. Not built yet: the case with every CMFB capacitor discharged
+     - ``wake`` at every corner from the power-down operating point. Not built yet: the case with every CMFB capacitor discharged (signoff/pending, wake-discharged)
    * - R7
      - A reset across Ci drags the OTA inputs to VCM and cuts the PMOS pair off for about 8 samples
      - breaks wakeup at ss_cold
      - Reset shorts OUTP to OUTN and holds the inputs on VCMI
-     - ``wake`` logs both OTA input common modes and ota1's tail Vsd per sample (``wake_samples.csv`` in its run folder). Not built yet: the comparison of the first 16 codes with a run that never powered down
+     - ``wake`` logs both OTA input common modes and ota1's tail Vsd once a sample (``wake_samples.csv`` in its run folder, with ``ota1_tail_vsd_min_v`` printed). Not built yet: the comparison of the first 16 codes with a run that never powered down (signoff/pending, wake-codes)
    * - R8
      - PD stops the clock, so a synchronous reset never acts and a unit can sit on both references
      - breaks powerdown_current and logic_reset
@@ -58,7 +59,7 @@ that now covers it. "Not built yet" names the part that will carry the check.
      - VCMI = 0.35 V leaves too little headroom for the PMOS pair and tail at ss_cold
      - costs margin
      - VCMI about 0.2 V, each pair in its own n-well
-     - ``ota1_cm`` at ss_cold prints the tail margin and gm; ``int1_settle`` and ``int1_loop`` at ss_cold
+     - ``ota1_cm`` prints ``tail_margin_mv``, ``in_margin_mv`` and ``gm_us`` at every corner (318.5 mV, 152 mV and 341 uS at ss_cold, schematic); ``int1_settle`` and ``int1_loop`` at ss_cold
    * - R10
      - Far overload stresses the bootstrap devices and can pull INN below ground
      - minor
@@ -68,7 +69,7 @@ that now covers it. "Not built yet" names the part that will carry the check.
      - Full-modulator samples could cost 15 to 30 s each and push CI past its time
      - breaks agreement and CI
      - Seconds per sample measured on the first netlist; shared drivers, saved nodes only, long benches set ``minutes``
-     - ``make speed`` and the whole-run wall time, both in the README; the plan-change note in ``doc/design_notes.md``
+     - ``make speed`` and the whole-run wall time, both in the README; superseded by R14
    * - R12
      - The flicker-sized pair adds 1.4 pF at the summing node and slows int1 at ss_hot
      - breaks int1_settle at ss_hot
@@ -79,3 +80,53 @@ that now covers it. "Not built yet" names the part that will carry the check.
      - breaks powerdown_current as benched
      - The bench gates its reference branch with PD
      - ``pd`` prints each current separately and ``ibias_ref_awake_ua`` from a PD-low run as a known answer
+   * - R14
+     - A modulator sample cost 16.3 s of one ngspice thread, about 400 CPU-minutes for the rows' 1,500 samples against CI's 120 minutes on a machine that may have 2 cores
+     - breaks CI
+     - Unit selects straight from the logic's bridges (150 PSP instances fewer), an XSPICE square clock whose corners do not cut the step, 100 ps from a logic input event to its outputs, the wake record cut to 16 samples past its limit (``doc/design_notes.md``, Simulation time per sample)
+     - ``make speed`` prints seconds, time points and Newton iterations a sample and the PSP instance count; ``make sim`` prints the same for the half-scale record; ``.ci/run`` prints the CPU minutes of the whole run; ``mod_sine`` is back in ``signoff/hacmon.toml``
+   * - R15
+     - ``make sim`` stopped at 65.34 us with 'timestep too small' at tt, and mod_dc and wake stopped the same way at ss_hot and ss_cold: the slow latch let both outputs fall through the buffers' threshold, and the NOR latch was set and reset at once
+     - breaks halfscale and wakeup
+     - A comparator whose set and reset are gated so they can never be asserted together (R21), with a fast latch
+     - ``mod_dc``, ``mod_sine`` and ``wake`` in every CI run at their corners; ``cmp`` with inputs down to 10 uV; ``cmp_float`` in the modulator's settings
+   * - R16
+     - The input switches opened before the unit top plates, so the units were top-plate sampled and the bootstrap's discharge reached the held charge
+     - costs halfscale margin, adds distortion
+     - SMPT opens every top-plate switch at tick 7.5, half a tick before SMP opens the input side; the bootstrap pulls vbb away from the input only after its boosted gate has fallen below the input
+     - ``held`` at every corner prints ``held_error_pct_fs`` at 0, +-0.5 and +-0.9 FS (limit 0.05% FS, not a locked row); ``rtl/tb_hacmon_ctrl.sv`` checks that SMPT falls half a tick before SMP
+   * - R17
+     - wake judged each common mode at every time point, so the switching ripple inside a sample counted as unsettled
+     - makes the wakeup figure untrue
+     - Each common mode is read once a sample at tick 15.9, and settled is the mean of the last 16 readings
+     - ``tests/test_wake.py``: an exponential with 20 mV spikes at the phase edges gives tau ln(60) within one sample, in both directions and with the slowest of two winning in either order. Not built yet: the 20-sample ff_hot run comparing ticks 0.9 and 15.9 (signoff/pending, wake-cmc-leak)
+   * - R18
+     - The quantizer coefficients came from benches that drive y1, y2 and both pairs from sources through 1 kOhm, which restores the gate charge
+     - model inputs not this circuit's
+     - The model takes k, g, rho and a as measured in the loop
+     - Not built yet: ``nsq_step`` with CRES floating and y1, y2 driven by the OTAs, with the model (signoff/pending, model)
+   * - R19
+     - Claims beyond what was run in the review table, the README and the comments
+     - makes figures untrue
+     - R1 and R9 above now say what runs; mod_sine drives -1.00 dBFS at the modulator input at every resistor corner; the README's figures name their runs; the bootstrap comment on unit charging was corrected
+     - Read at the next review
+   * - R20
+     - main_tt gave 64.87 dB where the same measurement of ideal codes gives at least 75 dB
+     - hides a fault
+     - ``mod_sine`` runs the ideal loop on its own input samples through the same measurement
+     - ``mod_sine`` prints ``ideal_sinad_db`` beside ``sinad_db``
+   * - R21
+     - The comparator latch was slowed to 10.5 ns (17 ns at ss_hot), and with a small input its outputs' common mode fell through the next stage's threshold before it regenerated
+     - breaks halfscale, costs margin
+     - Minimum-length latch, buffers with a threshold near 0.4 V, set and reset each gated by the other side, NAND latch
+     - ``cmp`` prints the decision time at 10 uV to 10 mV, the slack to the strobe end and the time CMP and CMPN spend low together; ``cmp_float`` counts wrong decisions on floating inputs in the modulator's settings
+   * - R22
+     - The logic's input bridges emitted X between 0.4 and 0.6 of vddd, and Verilog counted the X as clock edges
+     - silent corruption of every modulator row
+     - One threshold at vddd/2 on every input bridge
+     - ``ctrl_cosim`` holds CMP at mid-rail across four SAR edges with a grid of 20 ps steps on every clock edge and prints ``unknown_values`` (0) and ``valid_ticks_min`` and ``valid_ticks_max`` (16)
+   * - R23
+     - mod_dc drove a fixed 15 uA, so the modulator saw 0.448 FS at ff_hot
+     - minor
+     - A copy of the sense pair at the bench's corner sets the replica current in the same run
+     - ``mod_dc`` prints ``input_fs`` at every corner

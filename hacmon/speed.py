@@ -8,15 +8,17 @@ from hacmon.spicedata import DataError
 SAMPLE = 16 / 16.384e6
 KIT_MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
+# The totals include the operating point. ngspice counts the transient iterations and seconds twice when
+# a transient aborts, so those lines are not used.
 STATISTICS = {
     "points": r"^\s*Accepted timepoints\s*=\s*(\S+)",
-    "iterations": r"^\s*Transient iterations\s*=\s*(\S+)",
-    "seconds": r"^\s*Transient analysis time\s*=\s*(\S+)",
+    "iterations": r"^\s*Total iterations\s*=\s*(\S+)",
+    "seconds": r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)",
 }
 
 
 def run_statistics(text):
-    """Accepted time points, transient Newton iterations and transient seconds from `rusage all`."""
+    """Accepted time points, Newton iterations and analysis seconds from `rusage all`."""
     if re.search(r"timestep too small", text, re.IGNORECASE):
         raise DataError("the transient stopped on 'timestep too small'")
     found = {}

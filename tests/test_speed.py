@@ -3,12 +3,12 @@ import pytest
 from hacmon import speed
 from hacmon.spicedata import DataError
 
-STATISTICS = """Total iterations = 10135
-Transient iterations = 9000
+STATISTICS = """Total iterations = 9000
+Transient iterations = 18000
 Accepted timepoints = 3000
 Rejected timepoints = 62
-Total analysis time (seconds) = 62.1
-Transient analysis time = 50.0
+Total analysis time (seconds) = 50.0
+Transient analysis time = 100.0
 """
 
 DECK = """* two levels

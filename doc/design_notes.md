@@ -23,16 +23,26 @@ N-side unit on VREFN, B the reverse). In power-down the logic holds A low and B 
 bottom plate sits on VREFN and every N-side one on VREFP. No unit is ever on both references, and the plan's
 state with every unit on VREFN would need a third control per unit for no saving in current.
 
-**Simulation time per sample.** The plan allowed 4 s of one ngspice thread per modulator sample and asked
-for a change of plan above 6 s. The first complete netlist (about 525 MOSFETs, 222 of them in the kit
-drivers of the logic) took 55 s a sample with gear and reltol 1e-4. The PSP model costs about 12 us a device
-evaluation, so the time is set by the device count times the Newton iterations. We changed the simulation,
-not the circuit: trap with reltol 1e-3, xtrtol 7 (XSPICE otherwise forces trtol to 1), chgtol 1e-13 and
-rshunt 1e10 for the floating top plates in the operating point. A 45 us mod_dc run then took 17 s a sample
-at ss_hot with nine simulations sharing the eight cores. The plan must still change before more design:
-either the unit selects (60 of the 101 driven nets) get fewer kit drivers, or the long records are split
-across processes from saved states. Until then mod_sine's 288 samples (about 90 minutes) run outside CI
-as `make main_tt`, and mod_dc's 160 samples take about 50 minutes at each corner.
+**Simulation time per sample.** The first complete netlist (525 PSP instances, 222 of them in the
+kit drivers of the logic) took 55 s a sample with gear and reltol 1e-4, and 16.3 s with trap, reltol
+1e-3, xtrtol 7, chgtol 1e-13 and rshunt 1e10 (636 accepted time points and 3.7 Newton iterations a point).
+The load of the PSP instances was 88% of the time. Three changes brought `make speed` at tt to 6.8 s a
+sample (409 time points and 1895 iterations a sample, 391 PSP instances):
+
+- The 15 unit selects and their complements come straight from the logic's bridges. That removed the
+  150 transistors of the unit drivers, about a quarter of the run time on the same time points.
+- The bench clock is an XSPICE square source. A pulse source's corners are permanent breakpoints, and
+  after each one ngspice cuts its step to a tenth of the step before it or of the gap to the next
+  breakpoint, then doubles it back. A half tick without a logic event took 13 time points, 5 of them on
+  the 1 ns edge. The square source's corners are temporary breakpoints, which the solver lands on without
+  that cut, and such a half tick now takes 5. The edge at the pin is the same 1 ns ramp behind 50 Ohm.
+- The logic's outputs follow an input event by 100 ps rather than 1 ps. After the 1 ps gap the solver
+  restarted near a picosecond after every output event.
+
+Settings that were tried on a 4.4 us run at tt and not taken: gear (7% more time points), trap with xmu 0.3
+(no change), bridge and d_cosim delays of 0.1 ps (6% more) or 289 ps (5% more), a 10 ns maximum step (6%
+more), reltol 2e-3 (6% fewer time points and iterations, but a looser solution than the loop's 0.05%
+settling calls for), abstol 1e-10 with vntol 10 uV (3% fewer iterations) and xtrtol 15 (6% fewer points).
 
 **'Timestep too small' in the modulator runs.** With gear the long runs stopped at 20 to 40 us at ss_hot
 and ff_hot, always 1 or 7 ns after a clock edge, inside a comparator reset or regeneration. Slower bridge
@@ -84,6 +94,44 @@ with length (2.4 nA/um at L 0.13u against 21 nA/um at L 0.5u at ff_100), so the 
 narrow minimum-length NMOS now, and the error is 23 uV. The plan's rule of twice-minimum length for switches
 on VDDA holds for PMOS only.
 
+**Set and reset together.** The whole-modulator run at tt stopped at 65.34 us because, on a near-zero
+input, the slow latch let both outputs sink through the buffers' threshold before it regenerated, so the
+NOR latch was set and reset at once and the step collapsed. The buffers now switch near 0.4 V, and set
+needs ol low and or still high (reset the reverse) through two gated NAND stacks ahead of a NAND latch, so
+set and reset can never be asserted together. The cmp bench reads 0 ns of CMP and CMPN low together and 0 ns
+of set and reset together at every corner it ran.
+
+**A fast latch in the modulator runs.** A minimum-length latch decided 10 uV in 5.1 ns at ss_cold on the cmp
+bench, but in a 25 us modulator run at tt 19 to 27 of 100 strobes stayed undecided with 17 mV at the input,
+and the codes spread from 4 to 15. The solver takes 0.2 to 0.5 ns steps after a strobe, and an implicit
+method damps a regenerating mode whose time constant is far below its step. With the 4u/2u latch and the
+gated set and reset every strobe of the same run decided, the codes stayed at 10 to 12, and the cmp bench
+gives 20.7 ns for 10 uV at ss_cold, 9.8 ns before the strobe ends. A 2u/1u latch decided every strobe but
+stopped on 'timestep too small' at 20.4 us while its NAND latch flipped.
+
+**Trap ringing on the phase lines.** With the square clock the steps between events grew to several
+nanoseconds, and trap rang on SMP and SMPT (1.13 and 1.27 V on alternate steps) until the run stopped on
+'timestep too small' at 9.5 us. The modulator runs use gear, which damps it, at about the same cost.
+
+## Input sampling
+
+**Bottom-plate sampling and the bootstrap discharge.** Opening the unit top plates half a tick early (SMPT)
+was not enough at ff_hot, where the held-charge bench read 0.077% FS. xbot pulled vbb to ground as soon as
+CK fell, while the boosted gate was still high, so xin dragged IN and the unit bottom plates down by up to
+0.27 V. The floating top plate of the low side followed to 45 mV below ground, where its off top-plate
+switch conducted from VCMI. xbot now waits for the NOR of CK and a clamped copy of the boosted gate, so vbb
+leaves IN only once the gate is 0.11 to 0.23 V below the input, and the bench reads under 0.001% FS at
+every corner.
+
+**Gate pull-down width.** Widening both xprot and xoff to 2u collapsed the gate faster, but xoff's leakage
+from the boosted gate tripled the tracking error at ff_hot (73 against 26 uV), because every leak from the
+boosted nodes is drawn from IN through 10 kOhm. Only xprot is 2u now. At 0.5u it had held 1.55 V at tt once
+xbot waited, and at 2u the largest device voltage is 1.48 V at tt and 1.53 V at ff_hot.
+
+**Power-down leakage of the sequenced discharge.** The NOR that releases xbot sits with its output high
+in power-down, and its two NMOS devices leak. The two bootstraps draw 17.5 nA at ff_hot in power-down,
+against 9.5 nA before.
+
 ## Logic
 
 **Ports wider than 32 bits.** ngspice's Icarus shim hung on a 40-bit output port. The outputs are split into
@@ -113,3 +161,20 @@ the next accepted time point, up to 25 ns late, and CMPCK lasted 6 to 43 ns. The
 point, and with CMPCK held low in power-down nothing moved it, so it drew 143 uA at ff_hot. A real latch
 powers up in one state, so the modulator benches start it there (`.ic v(xdut.cmp)=0`). The power-down
 current is then 0.53 uA.
+
+**Two input thresholds.** With in_low at 0.4 and in_high at 0.6 of vddd, XSPICE's adc_bridge gave X at
+every time point that landed inside the band on a CLK16 edge, and Verilog counted 0 to X and X to 1 as two
+edges. In ctrl_cosim at tt the tick counter stepped twice on some edges, INT fell at tick 14 rather than 16,
+and an edge came 427 ns off its place. The band was called hysteresis, which it is not. Every input bridge
+now has one threshold at vddd/2, and ctrl_cosim sees no unknown value and 16 rising clock edges between
+VALID edges at tt and ff_hot.
+
+**Unit selects without drivers.** With the selects straight from the bridges and equal 200 ps edges on
+both polarities, PD arriving during integration gave a unit's two switches gate drive together for 100 ps.
+The bridges of the selects now turn a switch off in 100 ps and on in 400 ps, which leaves 25 ps (tt) and
+23 ps (ff_hot) with neither switch driven.
+
+**A 20 ps step on the clock edges.** A 20 ps maximum step over the whole ctrl_cosim record (about 330,000
+time points) had not finished after 10 minutes at tt. A zero-volt PWL grid with a corner every 20 ps along
+each CLK16 edge keeps the steps there under 11 ps in 3 minutes. The PWL repeat dropped the first corners of
+each period when they sat on the period boundary, so the grid sits mid-period.
