@@ -99,7 +99,7 @@ input, the slow latch let both outputs sink through the buffers' threshold befor
 NOR latch was set and reset at once and the step collapsed. The buffers now switch near 0.4 V, and set
 needs ol low and or still high (reset the reverse) through two gated NAND stacks ahead of a NAND latch, so
 set and reset can never be asserted together. The cmp bench reads 0 ns of CMP and CMPN low together and 0 ns
-of set and reset together at every corner it ran.
+of set and reset together at ss_cold.
 
 **A fast latch in the modulator runs.** A minimum-length latch decided 10 uV in 5.1 ns at ss_cold on the cmp
 bench, but in a 25 us modulator run at tt 19 to 27 of 100 strobes stayed undecided with 17 mV at the input,
