@@ -25,7 +25,8 @@ loop is built with a quantizer gain of 3 rather than 4, which keeps a 20% drift 
         y1 --> Cf1 --+-- top plate -- CDAC (8, 4, 2, 1 cu) + half cu -- StrongARM 1x pair
         y2 --> Cf2 --+                                                            4x pair <-- CRES
                      +-- CINT (residue share, then merge into CRES) -------------------------+
-  CLK16 --> ctrl (SystemVerilog in Icarus through d_cosim) --> kit drivers --> switch gates
+  CLK16 --> ctrl (SystemVerilog in Icarus through d_cosim) --> kit drivers --> shared phase lines
+                                                                --> unit selects, both polarities
             ctrl --> CODE[3:0], VALID        PD --> ctrl, bias, OTAs, bootstrap
   IBIAS --> bias --> ota1, ota2, VCMI
 ```
@@ -72,14 +73,15 @@ which mod_dc at ff_hot, 163 us simulated in 49 minutes, was the longest bench.
 
 | Command | What it does |
 | --- | --- |
-| `make sim` | The main job: the whole modulator at tt on the half-scale input (mod_dc), printing the mean-code error, y1 and y2 means and the seconds per sample |
+| `make sim` | The main job: the whole modulator at tt on the half-scale input (mod_dc), printing the mean-code error, the input and the y1 and y2 means, then the seconds, time points and Newton iterations per sample and the PSP instance count of that run |
 | `make test` | The tests (pytest), then `signoff run signoff/hacmon.toml`, whole |
-| `make speed` | Ten modulator samples at tt on one ngspice thread, printing seconds per sample |
-| `make main_tt` | The -1 dBFS sine record at tt (mod_sine, 288 samples), too long for CI |
+| `make speed` | Eleven modulator samples at tt on one ngspice thread at a zero input (the first four in power-down and wake-up reset), printing the same cost figures |
+| `make main_tt` | The -1 dBFS sine record at tt alone (mod_sine, 32 + 256 samples), which `make test` also runs |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into build/gmid |
 | `make rtl` | The logic for d_cosim, build/rtl/hacmon_ctrl.vvp |
 
-`.ci/run` installs the Python packages, builds from source and runs `make test`, then prints signoff/pending.
+`.ci/run` installs the Python packages, builds from source and runs `make test`, then prints signoff/pending and
+the CPU minutes of everything it started.
 
 ## Tools
 
@@ -95,9 +97,9 @@ ihp-sg13g2 kit under `$PDK_ROOT`.
 | --- | --- |
 | cells/ | one SPICE subcircuit a block: sense, bootsw, dac15, ota1, ota2, bias, nsq, strongarm; the parent levels int1, int2, hacmon; ctrl, the d_cosim view of the logic with its kit drivers |
 | rtl/ | hacmon_ctrl.sv and its self-checking Icarus testbench |
-| benches/ | ngspice decks, one a bench, with their Python post-processing |
-| hacmon/ | measurement code (codes, sine fit, settling, loop gain, noise folding, currents, wake-up) and the ideal loop |
-| scripts/ | gm/ID sweep, logic testbench runner, seconds per sample |
+| benches/ | ngspice decks, one a bench, with their Python post-processing; modulator.sp and harness.sp hold the test harness that every whole-modulator deck shares |
+| hacmon/ | measurement code (codes, sine fit, settling, loop gain, noise folding, currents, wake-up, held charge, comparator decisions, run cost) and the ideal loop |
+| scripts/ | gm/ID sweep, logic testbench runner, cost of a modulator sample |
 | tests/ | pytest tests, planted faults (tests/faults), test inputs (tests/cases) |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | design notes and the plan review table |

@@ -109,9 +109,12 @@ gated set and reset every strobe of the same run decided, the codes stayed at 10
 gives 20.7 ns for 10 uV at ss_cold, 9.8 ns before the strobe ends. A 2u/1u latch decided every strobe but
 stopped on 'timestep too small' at 20.4 us while its NAND latch flipped.
 
-**Trap ringing on the phase lines.** With the square clock the steps between events grew to several
-nanoseconds, and trap rang on SMP and SMPT (1.13 and 1.27 V on alternate steps) until the run stopped on
-'timestep too small' at 9.5 us. The modulator runs use gear, which damps it, at about the same cost.
+**Gear against trap in the modulator runs.** With the square clock the steps between events grow to
+several nanoseconds. With a 2u/1u latch, trap rang on SMP and SMPT (1.13 and 1.27 V on alternate steps)
+until a run stopped at 9.5 us. Gear stopped on 'timestep too small' at 0.99 us at ss_hot, 5.8 us at ss_cold
+and 2.75 us in the sine record at tt, at the same times with xtrtol 3 and 7, and trap with xmu 0.3 stopped
+at 8.7 us at ss_hot. Plain trap with the 4u/2u latch ran 12 to 25 us records at tt, ss_hot and ss_cold
+with every strobe decided, so the modulator decks use it.
 
 ## Input sampling
 
