@@ -59,7 +59,7 @@ that will carry the check, and that part stands in signoff/pending.
      - VCMI = 0.35 V leaves too little headroom for the PMOS pair and tail at ss_cold
      - costs margin
      - VCMI about 0.2 V, each pair in its own n-well
-     - ``ota1_cm`` prints ``tail_margin_mv``, ``in_margin_mv`` and ``gm_us`` at every corner (318.5 mV, 152 mV and 341 uS at ss_cold, schematic); ``int1_settle`` and ``int1_loop`` at ss_cold
+     - ``ota1_cm`` prints ``tail_margin_mv``, ``in_margin_mv`` and ``gm_us`` (318.5 mV, 152 mV and 341 uS at ss_cold by ``signoff sim``, schematic; no row judges it, so CI does not run it); ``int1_settle`` and ``int1_loop`` at ss_cold
    * - R10
      - Far overload stresses the bootstrap devices and can pull INN below ground
      - minor
@@ -89,12 +89,12 @@ that will carry the check, and that part stands in signoff/pending.
      - ``make sim`` stopped at 65.34 us with 'timestep too small' at tt, and mod_dc and wake stopped the same way at ss_hot and ss_cold: the slow latch let both outputs fall through the buffers' threshold, and the NOR latch was set and reset at once
      - breaks halfscale and wakeup
      - A comparator whose set and reset are gated so they can never be asserted together (R21), with a fast latch
-     - ``mod_dc``, ``mod_sine`` and ``wake`` in every CI run at their corners; ``cmp`` with inputs down to 10 uV; ``cmp_float`` in the modulator's settings
+     - ``mod_dc``, ``mod_sine`` and ``wake`` in every CI run at their corners. Still open: the records stop at tt, ss_hot and ss_cold on a slow regeneration taken in steps of several nanoseconds (``doc/design_notes.md``, Stops left in the whole-modulator runs; signoff/pending)
    * - R16
      - The input switches opened before the unit top plates, so the units were top-plate sampled and the bootstrap's discharge reached the held charge
      - costs halfscale margin, adds distortion
      - SMPT opens every top-plate switch at tick 7.5, half a tick before SMP opens the input side; the bootstrap pulls vbb away from the input only after its boosted gate has fallen below the input
-     - ``held`` at every corner prints ``held_error_pct_fs`` at 0, +-0.5 and +-0.9 FS (limit 0.05% FS, not a locked row); ``rtl/tb_hacmon_ctrl.sv`` checks that SMPT falls half a tick before SMP
+     - ``held`` prints ``held_error_pct_fs`` at 0, +-0.5 and +-0.9 FS (limit 0.05% FS; under 0.001% at tt, ss_cold, ss_hot and ff_hot by ``signoff sim``; no row judges it, so CI does not run it); ``rtl/tb_hacmon_ctrl.sv`` checks that SMPT falls half a tick before SMP
    * - R17
      - wake judged each common mode at every time point, so the switching ripple inside a sample counted as unsettled
      - makes the wakeup figure untrue
@@ -119,14 +119,14 @@ that will carry the check, and that part stands in signoff/pending.
      - The comparator latch was slowed to 10.5 ns (17 ns at ss_hot), and with a small input its outputs' common mode fell through the next stage's threshold before it regenerated
      - breaks halfscale, costs margin
      - Minimum-length latch, buffers with a threshold near 0.4 V, set and reset each gated by the other side, NAND latch
-     - ``cmp`` prints the decision time at 10 uV to 10 mV, the slack to the strobe end and the time CMP and CMPN spend low together; ``cmp_float`` counts wrong decisions on floating inputs in the modulator's settings
+     - ``cmp`` prints the decision time at 10 uV to 10 mV, the slack to the strobe end and the time CMP and CMPN spend low together (20.7 ns, 9.8 ns and 0 ns at ss_cold by ``signoff sim``); ``cmp_float`` counts wrong decisions on floating inputs in the modulator's settings (0 of 51 at ss_cold). No row judges either, so CI does not run them
    * - R22
      - The logic's input bridges emitted X between 0.4 and 0.6 of vddd, and Verilog counted the X as clock edges
      - silent corruption of every modulator row
      - One threshold at vddd/2 on every input bridge
-     - ``ctrl_cosim`` holds CMP at mid-rail across four SAR edges with a grid of 20 ps steps on every clock edge and prints ``unknown_values`` (0) and ``valid_ticks_min`` and ``valid_ticks_max`` (16)
+     - ``ctrl_cosim`` holds CMP at mid-rail across four SAR edges with a grid of 20 ps steps on every clock edge and prints ``unknown_values`` (0) and ``valid_ticks_min`` and ``valid_ticks_max`` (16) at tt and ff_hot by ``signoff sim``; no row judges it, so CI does not run it
    * - R23
      - mod_dc drove a fixed 15 uA, so the modulator saw 0.448 FS at ff_hot
      - minor
      - A copy of the sense pair at the bench's corner sets the replica current in the same run
-     - ``mod_dc`` prints ``input_fs`` at every corner
+     - ``mod_dc`` prints ``input_fs`` at every corner whose record completes (0.4993 at ff_hot in the CI rehearsal)

@@ -33,41 +33,51 @@ loop is built with a quantizer gain of 3 rather than 4, which keeps a 20% drift 
 
 ## Results
 
-Figures from the whole `signoff run` of the CI rehearsal on a clean clone on 2026-12-20 (eight cores),
-schematic netlists with estimated wire loads, nominal matching. No layout is drawn yet, and the model rows
-have no model behind them yet.
+Figures from the whole `signoff run` of a CI rehearsal on a clean clone on 2026-12-21 (`bash .ci/run` with an
+empty HOME and the shared folder beside the clone, eight cores), schematic netlists with estimated wire loads,
+nominal matching. No layout is drawn yet, and the model rows have no model behind them yet.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_hot | From |
 | --- | --- | --- | --- | --- | --- |
-| int1_settle (<= 400 ns) | 125 | 199 | 206 | 141 | schematic, int1_settle |
+| int1_settle (<= 400 ns) | 125 | 195 | 206 | 141 | schematic, int1_settle |
 | int1_pm (>= 60 deg) | 92.9 | 92.4 | 95.0 | 85.7 | schematic, int1_loop |
 | int2_pm (>= 60 deg) | 86.9 | 91.1 | 97.4 | 82.5 | schematic, int2_loop |
 | noise at 100 C (<= 25 uVrms, stretch 15) | 19.9 | 20.2 | 20.2 | 19.8 | estimate from .noise plus kT/C, schematic |
-| supply_current (<= 200 uA) | 102.9 | | | | schematic, idd |
-| powerdown_current (<= 1 uA) | | | | 0.54 | schematic, pd |
-| halfscale (<= 0.5% FS) | stopped at 65 us | stopped at 48 us | stopped at 50 us | 0.030 (y2 mean 0.081 FS) | schematic, mod_dc |
-| wakeup (<= 10 us) | stopped at 16 us | stopped at 12 us | stopped at 18 us | 39.3 | schematic, wake |
-| main_tt (>= 65 dB) | 64.87 | | | | schematic, mod_sine by `make main_tt`, outside CI |
+| supply_current (<= 200 uA) | 102.8 | | | | schematic, idd |
+| powerdown_current (<= 1 uA) | | | | 0.71 | schematic, pd |
+| halfscale (<= 0.5% FS) | stopped at 28.0 us | stopped at 18.6 us | stopped at 17.5 us | 0.658 (input 0.4993 FS, y2 mean 0.084 FS) | schematic, mod_dc |
+| wakeup (<= 10 us) | 9.93 | 12.86 | stopped at 21.0 us | 10.91 | schematic, wake |
+| main_tt (>= 65 dB) | stopped at 98.3 us | | | | schematic, mod_sine |
 | logic_bench, logic_reset (0) | 0, 0 | | | | RTL in Icarus |
 | sndr, sndr_mismatch, agreement, flow rows | not built | | | | |
 
 "Stopped" means ngspice ended the transient with 'timestep too small' at that simulated time, so the row has
-no figure there and stands in signoff/pending. At tt the modulator converted the half-scale input until
-65 us: 63 codes between 10 and 13, y1 within +-0.15 FS, and the 31 codes after the 32 settling samples
-average 0.33% FS above the input (a partial record, not the row's 128 codes). At ss_hot and ss_cold the
-codes widened to 7 and 15 shortly before the simulator stopped. The sine record (`make main_tt`, run once
-beside the rehearsal, 294 codes) gave 64.87 dB SINAD at tt, 0.13 dB short of the row.
+no figure there and stands in signoff/pending. The one stop recorded with every node saved (mod_dc at ss_hot)
+came while the comparator's slow latch regenerated with steps of 2 to 3.7 ns, and a buffer behind it switched
+inside one step. Before the stops the loop converted the half-scale input with codes of 10 to 13 at every
+corner. At ff_hot, the one corner whose record ran to the end, the mean code sits 0.658% FS below the input,
+which is not explained yet. The planted faults were both caught.
 
 The noise terms at tt and 100 C are 12.7 uVrms of kT/C, 12.7 of ota1 white noise (folded), 8.4 of ota1
 flicker and 1.8 of the sense pair. The bench bias reference branch reads 5.01 uA with PD low, the known
 answer of the pd bench.
 
+signoff runs only the benches that a row judges, so cmp, cmp_float, held, bootsw, ctrl_cosim, ota1_cm and
+nsq_step did not run in the rehearsal. Their figures in doc/design_notes.md and doc/design_review.rst come from
+`signoff sim` runs of each bench while the blocks were designed, on the schematic.
+
 ## Simulation time
 
-One modulator sample costs about 17 s of one ngspice thread at ss_hot (a 45 us mod_dc run with nine
-simulations sharing the eight cores, file times of its run folder), against the plan's 4 s. `make speed`
-measures it on ten samples at tt. A whole `.ci/run` of the CI rehearsal took 51 minutes 46 seconds on eight cores (140 minutes of CPU), of
-which mod_dc at ff_hot, 163 us simulated in 49 minutes, was the longest bench.
+`make speed` (eleven samples at tt and a zero input, the first four in power-down and wake-up reset) gave 6.8 s
+of one ngspice thread a sample, with 409 accepted time points, 1,914 Newton iterations and 391 PSP instances
+(run on 2026-12-21 with three other simulations on the machine, before the comparator's gated latch was
+added). The first netlist took 16.3 s a sample on the same measure. A converting sample costs more than a
+reset one: in the rehearsal, with eight simulations sharing the eight cores, mod_dc at ff_hot took 10.2 s a
+sample over its 167 samples and mod_sine at tt 11.3 s a sample until it stopped. The rehearsal's `.ci/run`
+took 31 minutes on eight cores; its count of CPU minutes read 0.0, because `times` ran in a pipeline, and
+that line of .ci/run has been mended since. A rehearsal in which every modulator record ran to its end was not
+made, so the whole run's CPU time with complete records (about 1,100 samples) is an estimate of 190 to 210
+minutes from these per-sample figures.
 
 ## Commands
 

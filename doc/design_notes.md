@@ -116,6 +116,16 @@ and 2.75 us in the sine record at tt, at the same times with xtrtol 3 and 7, and
 at 8.7 us at ss_hot. Plain trap with the 4u/2u latch ran 12 to 25 us records at tt, ss_hot and ss_cold
 with every strobe decided, so the modulator decks use it.
 
+**Stops left in the whole-modulator runs.** With the gated comparator and trap, the CI rehearsal's records
+still stopped on 'timestep too small': mod_dc at tt (28.0 us), ss_hot (18.6 us) and ss_cold (17.5 us),
+mod_sine at tt (98.3 us) and wake at ss_cold (21.0 us). The ss_hot stop, recorded from 18.45 us with every node
+saved, reproduced at the same time. Both latch outputs had sunk to 0.44 to 0.47 V, the solver was taking 2 to
+3.7 ns steps on the slow regeneration, and within one 3.7 ns step or fell to 0.30 V and its buffer's output
+rose from 0 to 0.86 V; no step after that converged. A limit of 300 Newton iterations a point stopped at the
+same time. xtrtol 5 (4% more time) and a 5 ns maximum step (11% more) each ran that record past 20 us, but
+neither has been run on a whole record, and neither bounds the step during a regeneration, which is what the
+mechanism calls for.
+
 ## Input sampling
 
 **Bottom-plate sampling and the bootstrap discharge.** Opening the unit top plates half a tick early (SMPT)
