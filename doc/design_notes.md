@@ -122,9 +122,10 @@ mod_sine at tt (98.3 us) and wake at ss_cold (21.0 us). The ss_hot stop, recorde
 saved, reproduced at the same time. Both latch outputs had sunk to 0.44 to 0.47 V, the solver was taking 2 to
 3.7 ns steps on the slow regeneration, and within one 3.7 ns step or fell to 0.30 V and its buffer's output
 rose from 0 to 0.86 V; no step after that converged. A limit of 300 Newton iterations a point stopped at the
-same time. xtrtol 5 (4% more time) and a 5 ns maximum step (11% more) each ran that record past 20 us, but
-neither has been run on a whole record, and neither bounds the step during a regeneration, which is what the
-mechanism calls for.
+same time. xtrtol 5 (4% more time) and a 5 ns maximum step (11% more) each ran that record past 20 us. On the
+whole modulator records xtrtol 5 did worse: idd at tt stopped at 10.6 us, mod_dc at ff_hot at 14.5 us, mod_sine
+at tt at 43.8 us and wake at ss_hot at 8.2 us, so the decks keep xtrtol 7. Neither setting bounds the step
+during a regeneration, which is what the mechanism calls for.
 
 ## Input sampling
 
