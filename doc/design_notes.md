@@ -128,7 +128,7 @@ at tt at 43.8 us and wake at ss_hot at 8.2 us, so the decks keep xtrtol 7. Neith
 during a regeneration, which is what the mechanism calls for.
 
 **Half-scale error at ff_hot.** In the CI rehearsal mod_dc at ff_hot ran its 160 codes with the mean output
-0.658% FS below the input, where the first netlist read 0.030% FS above. The input there is the time average
+0.658% FS below the input, where the first netlist read an error of 0.030% FS. The input there is the time average
 of INP - INN (0.4993 FS). Read at tick 7.5, where the units stop tracking, it is 0.49997 FS, because each
 sample's reconnection of the units kicks the input for about two ticks; against that value the error is
 0.726% FS. The cause is not found yet. The codes stay at 10 to 13 and y1 averages 0.004 FS, so the loop is
