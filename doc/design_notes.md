@@ -134,6 +134,25 @@ sample's reconnection of the units kicks the input for about two ticks; against 
 0.726% FS. The cause is not found yet. The codes stay at 10 to 13 and y1 averages 0.004 FS, so the loop is
 stable and the error is a gain or offset in what it integrates.
 
+**Solver tolerances and the modulator's accuracy.** The modulator decks use reltol 1e-3, chgtol 1e-13 and
+xtrtol 7 for speed, and these are too loose for the fast parts of the circuit. A ring of three kit inv_1 (a
+hand run, not a project bench) oscillates with a 153 ps period at 1 ps steps, 504 ps with these settings, 200 ps
+with chgtol 1e-14 and 156 ps with reltol 1e-4, so gate delays in the modulator runs are wrong by up to three
+times. chgtol 1e-13 hides the charge of any node under about 100 fF from the step control. On the cmp_float
+bench with a minimum-length latch these settings gave 21 to 29 wrong decisions of 51 at the four corners,
+10 mV inputs among them, while reltol 1e-4, chgtol 1e-14 and xtrtol 1 gave none, and the 4u/2u latch gave 1 to
+21 wrong against none. With those settings the modulator records at ss_hot (to 25 us) and at tt with the
+minimum-length latch (to 110 us, codes 10 to 13) ran through, but a sample cost 1,570 to 1,710 time points and
+7,000 to 7,700 Newton iterations, about four times the present figures. A slower latch alone does not cure it:
+latches at L 0.5u to 2u still failed at chgtol 1e-14, because the steps grow with the slower fall of the common
+mode. The simulation budget and these tolerances have to be settled together.
+
+**Held input of the comparator bench.** With gear, reltol 1e-4, xtrtol 7 and one tick of tracking, a 10 uV
+strobe after a 10 mV one held 5.6 uV, because the input's settling rang across 20 ns steps. The bench now
+tracks for 1.9 ticks, and with xtrtol 1 the held inputs land within 3% of the applied ones. Its both-low time
+counts only overlaps seen at a simulated time point, because an interpolation across one long step showed an
+overlap that neither end of the step held.
+
 ## Input sampling
 
 **Bottom-plate sampling and the bootstrap discharge.** Opening the unit top plates half a tick early (SMPT)
