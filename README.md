@@ -77,7 +77,9 @@ sample over its 167 samples and mod_sine at tt 11.3 s a sample until it stopped.
 took 31 minutes on eight cores; its count of CPU minutes read 0.0, because `times` ran in a pipeline, and
 that line of .ci/run has been mended since. A rehearsal in which every modulator record ran to its end was not
 made, so the whole run's CPU time with complete records (about 1,100 samples) is an estimate of 190 to 210
-minutes from these per-sample figures.
+minutes from these per-sample figures. These costs are for reltol 1e-3, chgtol 1e-13 and xtrtol 7, which
+doc/design_notes.md shows to be too loose for the comparator and the kit gates; reltol 1e-4, chgtol 1e-14
+and xtrtol 1 cost about four times as much a sample.
 
 ## Commands
 
