@@ -3,9 +3,9 @@
 import re
 from pathlib import Path
 
+from hacmon.bench import SAMPLE
 from hacmon.spicedata import DataError
 
-SAMPLE = 16 / 16.384e6
 KIT_MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # The totals include the operating point. ngspice counts the transient iterations and seconds twice when
@@ -17,9 +17,12 @@ STATISTICS = {
 }
 
 
-def run_statistics(text):
-    """Accepted time points, Newton iterations and analysis seconds from `rusage all`."""
-    if re.search(r"timestep too small", text, re.IGNORECASE):
+def run_statistics(text, log=""):
+    """Accepted time points, Newton iterations and analysis seconds from `rusage all`.
+
+    ngspice writes the statistics of a transient that stopped as well, so its log is read for the stop.
+    """
+    if re.search(r"timestep too small", text + log, re.IGNORECASE):
         raise DataError("the transient stopped on 'timestep too small'")
     found = {}
     for name, pattern in STATISTICS.items():
@@ -95,11 +98,11 @@ def instance_count(texts, leaves=KIT_MOSFETS):
 def run_folder_figures(folder, simulated_seconds, statistics_file="rusage.log"):
     """Per-sample statistics and the PSP instance count of one run folder."""
     folder = Path(folder)
-    paths = [folder / statistics_file, folder / "run.sp"]
+    paths = [folder / statistics_file, folder / "run.sp", folder / "run.log"]
     for path in paths:
         if not path.is_file():
             raise DataError(f"{path} not found")
-    figures = per_sample(run_statistics(paths[0].read_text()), simulated_seconds)
+    figures = per_sample(run_statistics(paths[0].read_text(), paths[2].read_text()), simulated_seconds)
     netlists = [paths[1].read_text()]
     if (folder / "cells.spice").is_file():
         netlists.append((folder / "cells.spice").read_text())

@@ -2,10 +2,9 @@
 
 import numpy as np
 
+from hacmon.bench import SAMPLE, TICK
+from hacmon.codes import rising_edges
 from hacmon.spicedata import DataError
-
-TICK = 1 / 16.384e6
-SAMPLE = 16 * TICK
 
 # VALID rises at tick 6.5 of its sample; the reading is taken at tick 15.9, just before int1's
 # integrating window ends, so every reading sees the same point of the switching cycle.
@@ -15,12 +14,11 @@ READ_TICK = 15.9
 
 def first_rise(time, signal, threshold, after):
     """First time after `after` where `signal` goes above `threshold`, interpolated."""
-    above = signal > threshold
-    rising = np.nonzero(~above[:-1] & above[1:] & (time[1:] > after))[0]
-    if len(rising) == 0:
+    edges = rising_edges(time, signal, threshold)
+    edges = edges[edges > after]
+    if len(edges) == 0:
         raise DataError("the signal never rises after release")
-    k = rising[0]
-    return time[k] + (threshold - signal[k]) / (signal[k + 1] - signal[k]) * (time[k + 1] - time[k])
+    return edges[0]
 
 
 def reading_times(time, valid, vddd, release):

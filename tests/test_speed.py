@@ -44,6 +44,12 @@ def test_timestep_too_small_fails():
         speed.run_statistics("doAnalyses: TRAN:  Timestep too small; time = 6.5e-05\n" + STATISTICS)
 
 
+def test_stop_in_the_log_fails():
+    log = "doAnalyses: TRAN:  Timestep too small; time = 9.54e-05, timestep = 3.75e-20\n"
+    with pytest.raises(DataError):
+        speed.run_statistics(STATISTICS, log)
+
+
 def test_missing_statistic_fails():
     with pytest.raises(DataError):
         speed.run_statistics(STATISTICS.replace("Accepted timepoints = 3000\n", ""))
