@@ -1,7 +1,9 @@
 # Design notes
 
 Short records of what went wrong or changed while the blocks were designed, with the cause and the fix. The
-newest note is at the end of its section.
+newest note is at the end of its section. Every figure here comes from ngspice on the schematic netlists with
+estimated wire loads (no layout is drawn yet), from `signoff sim` of the bench named beside it, from a
+scratch copy of a modulator deck where the note says so, or from the CI rehearsal of 2026-12-21.
 
 ## Plan changes
 
