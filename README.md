@@ -73,9 +73,9 @@ of one ngspice thread a sample, with 409 accepted time points, 1,914 Newton iter
 (run on 2026-12-21 with three other simulations on the machine, before the comparator's gated latch was
 added). The first netlist took 16.3 s a sample on the same measure. A converting sample costs more than a
 reset one: in the rehearsal, with eight simulations sharing the eight cores, mod_dc at ff_hot took 10.2 s a
-sample over its 167 samples and mod_sine at tt 11.3 s a sample until it stopped. The rehearsal's `.ci/run`
-took 31 minutes on eight cores; its count of CPU minutes read 0.0, because `times` ran in a pipeline, and
-that line of .ci/run has been mended since. A rehearsal in which every modulator record ran to its end was not
+sample over its 167 samples and mod_sine at tt 11.3 s a sample until it stopped. A second rehearsal on a clean
+clone of the final tree, after the pending rows were written, ended SIGNOFF OPEN and exited 0 in 32 minutes
+on eight cores with 88.2 CPU minutes, most of the modulator records stopping early as in the first. A rehearsal in which every modulator record ran to its end was not
 made, so the whole run's CPU time with complete records (about 1,100 samples) is an estimate of 190 to 210
 minutes from these per-sample figures. These costs are for reltol 1e-3, chgtol 1e-13 and xtrtol 7, which
 doc/design_notes.md shows to be too loose for the comparator and the kit gates; reltol 1e-4, chgtol 1e-14
