@@ -3,10 +3,10 @@
 .include cells/strongarm.sp
 
 * simulator settings
-* These are the settings the modulator decks need. With theirs of now (reltol 1e-3, chgtol 1e-13,
-* xtrtol 7) the steps outgrow the latch's regeneration time constant and the trapezoidal rule flips
-* or holds decisions: 1, 14 and 21 of the 51 came out wrong at tt, ss_cold and ff_hot with the 4u/2u
-* latch, and 29, 29 and 21 with a minimum-length one.
+* Tighter than the modulator decks. With theirs (reltol 1e-3, chgtol 1e-14, xtrtol 7) the steps outgrow
+* the latch's regeneration time constant on the smallest inputs, and 3, 15 and 7 of the 51 came out wrong
+* at tt, ss_cold and ff_hot, all on the 10 uV and 100 uV strobes. With chgtol 1e-13, before the loads
+* behind the latch, it was 1, 14 and 21.
 .options method=trap reltol=1e-4 rshunt=1e10 xtrtol=1 chgtol=1e-14 itl4=50
 
 * supplies, VCM with 50 Ohm and 100 nF off chip

@@ -4,10 +4,10 @@ from hacmon import bench, settling
 from hacmon.spicedata import read_wrdata
 
 TICK = bench.TICK
-WINDOW = 7.5 * TICK
+WINDOW = 7 * TICK
 
 # integrating phases of the two measured samples, each held for a second sample
-STEPS = {"fall": (40.5 * TICK, 64 * TICK), "rise": (72.5 * TICK, 96 * TICK)}
+STEPS = {"fall": (40.5 * TICK, 63.5 * TICK), "rise": (72.5 * TICK, 95.5 * TICK)}
 
 
 def measure():

@@ -40,10 +40,11 @@ xi2 X XB VD 0 sg13g2_inv_4
 * Sample 1 takes u = -0.5 with every unit on B, so y1 goes to +0.5 FS. Sample 2 takes u = 0
 * with every unit on A (y1 steps by -1 FS), sample 3 takes u = 0 on B (+1 FS). The integrating
 * phases of samples 2 and 3 are held for a second sample so that the final values are settled.
-* SMPT takes the top plates off VCMI half a tick before SMP opens the samplers, as in the loop.
+* SMPT takes the top plates off VCMI half a tick before SMP opens the samplers, and INT opens half a
+* tick before the units leave their references, as in the loop.
 vsmp smp_s 0 pwl(0 {vddd} {8*tk} {vddd} {8*tk+er} 0 {16.5*tk} 0 {16.5*tk+er} {vddd} {24*tk} {vddd} {24*tk+er} 0 {32.5*tk} 0 {32.5*tk+er} {vddd} {40*tk} {vddd} {40*tk+er} 0 {64.5*tk} 0 {64.5*tk+er} {vddd} {72*tk} {vddd} {72*tk+er} 0)
 vsmpt smpt_s 0 pwl(0 {vddd} {7.5*tk} {vddd} {7.5*tk+er} 0 {16.5*tk} 0 {16.5*tk+er} {vddd} {23.5*tk} {vddd} {23.5*tk+er} 0 {32.5*tk} 0 {32.5*tk+er} {vddd} {39.5*tk} {vddd} {39.5*tk+er} 0 {64.5*tk} 0 {64.5*tk+er} {vddd} {71.5*tk} {vddd} {71.5*tk+er} 0)
-vint int_s 0 pwl(0 0 {8.5*tk} 0 {8.5*tk+er} {vddd} {16*tk} {vddd} {16*tk+er} 0 {24.5*tk} 0 {24.5*tk+er} {vddd} {32*tk} {vddd} {32*tk+er} 0 {40.5*tk} 0 {40.5*tk+er} {vddd} {64*tk} {vddd} {64*tk+er} 0 {72.5*tk} 0 {72.5*tk+er} {vddd} {96*tk} {vddd} {96*tk+er} 0)
+vint int_s 0 pwl(0 0 {8.5*tk} 0 {8.5*tk+er} {vddd} {15.5*tk} {vddd} {15.5*tk+er} 0 {24.5*tk} 0 {24.5*tk+er} {vddd} {31.5*tk} {vddd} {31.5*tk+er} 0 {40.5*tk} 0 {40.5*tk+er} {vddd} {63.5*tk} {vddd} {63.5*tk+er} 0 {72.5*tk} 0 {72.5*tk+er} {vddd} {95.5*tk} {vddd} {95.5*tk+er} 0)
 vcf1 cf1_s 0 pwl(0 {vddd} {16*tk} {vddd} {16*tk+er} 0 {16.5*tk} 0 {16.5*tk+er} {vddd} {24*tk} {vddd} {24*tk+er} 0 {32.5*tk} 0 {32.5*tk+er} {vddd} {40*tk} {vddd} {40*tk+er} 0 {64.5*tk} 0 {64.5*tk+er} {vddd} {72*tk} {vddd} {72*tk+er} 0)
 vcf2 cf2_s 0 pwl(0 {vddd} {16*tk} {vddd} {16*tk+er} 0 {24.5*tk} 0 {24.5*tk+er} {vddd} {32*tk} {vddd} {32*tk+er} 0 {40.5*tk} 0 {40.5*tk+er} {vddd} {64*tk} {vddd} {64*tk+er} 0 {72.5*tk} 0 {72.5*tk+er} {vddd} {96*tk} {vddd} {96*tk+er} 0)
 virst irst_s 0 pwl(0 {vddd} {16*tk} {vddd} {16*tk+er} 0)

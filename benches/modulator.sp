@@ -9,8 +9,10 @@
 * Trap, because gear stopped on 'timestep too small' in the first microseconds at ss_hot and ss_cold
 * whatever its truncation tolerance, where trap ran through. rshunt gives the floating top plates and
 * summing nodes a DC path for the operating point; at 1e10 it leaks 60 pA a node, about what the
-* junctions leak at 100 C. xtrtol keeps the digital bridges from forcing trtol to 1.
-.options method=trap reltol=1e-3 rshunt=1e10 xtrtol=7 chgtol=1e-13 itl4=50
+* junctions leak at 100 C. xtrtol keeps the digital bridges from forcing trtol to 1. chgtol stays at
+* ngspice's default of 1e-14: at 1e-13 the step control ignored the charge of the comparator's latch
+* nodes, the latch regenerated across 2 to 4 ns steps and the records stopped on 'timestep too small'.
+.options method=trap reltol=1e-3 rshunt=1e10 xtrtol=7 chgtol=1e-14 itl4=50
 
 xbench vdda vdig ibias refp refn cmref clk16 pd harness
 xdut inp inn clk16 pd ibias code3 code2 code1 code0 valid refp refn cmref vdda vdig 0 hacmon

@@ -27,7 +27,7 @@ xb4e dr IN4N tail VSSA sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u p
 * minimum-length latch, which regenerates with a time constant of tens of picoseconds, the implicit
 * integration held ol and or on their metastable point: 27 of 100 strobes went undecided in a 25 us
 * run at tt. The gated set and reset below make the slow latch's falling common mode harmless.
-xnl ol or dl VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uV decides in 20.7 ns at ss_cold, 9.8 ns before the strobe ends (cmp bench)
+xnl ol or dl VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uV decides in 21.6 ns at ss_cold, 8.9 ns before the strobe ends (cmp bench)
 xnr or ol dr VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpl ol or VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpr or ol VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -45,6 +45,11 @@ xbnl olb ol VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xbpl olb ol VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xbnr orb or VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbpr orb or VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Each buffer output and each node of the set, reset and output latch carries a small MIM load, so
+* no node behind the slow latch switches in a few picoseconds. Without it the gates flipped inside
+* one 1.4 to 3.7 ns step of the modulator runs, and no step after that converged.
+xcolb olb VSSA cap_cmim w=3.5u l=3.5u ; 19 fF from 1.5 fF/um2 and 40 aF/um of edge: olb rises in about 0.5 ns
+xcorb orb VSSA cap_cmim w=3.5u l=3.5u
 
 * gated set and reset, active low
 * Set needs ol low through its buffer and or still high at the NAND's own threshold, 0.53 to
@@ -71,5 +76,9 @@ xmp1 OUTN resetb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xmp2 OUTN OUTP VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn1 OUTN resetb mx VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn2 mx OUTP VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcsetb setb VSSA cap_cmim w=2.45u l=2.45u ; 9.4 fF
+xcresetb resetb VSSA cap_cmim w=2.45u l=2.45u
+xcoutp OUTP VSSA cap_cmim w=2.45u l=2.45u
+xcoutn OUTN VSSA cap_cmim w=2.45u l=2.45u
 
 .ends strongarm

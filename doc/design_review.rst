@@ -84,17 +84,17 @@ that will carry the check, and that part stands in signoff/pending.
      - A modulator sample cost 16.3 s of one ngspice thread, about 400 CPU-minutes for the rows' 1,500 samples against CI's 120 minutes on a machine that may have 2 cores
      - breaks CI
      - Unit selects straight from the logic's bridges (150 PSP instances fewer), an XSPICE square clock whose corners do not cut the step, 100 ps from a logic input event to its outputs, the wake record cut to 16 samples past its limit (``doc/design_notes.md``, Simulation time per sample)
-     - ``make speed`` prints seconds, time points and Newton iterations a sample and the PSP instance count; ``make sim`` prints the same for the half-scale record; ``.ci/run`` prints the CPU minutes of the whole run; ``mod_sine`` is back in ``signoff/hacmon.toml``
+     - ``make speed`` prints seconds, time points and Newton iterations a sample and the PSP instance count; ``make sim`` prints the same for the half-scale record; ``.ci/run`` prints the CPU minutes of the whole run; ``mod_sine`` is back in ``signoff/hacmon.toml``. Still open: the records that now finish cost 10.4 s a sample in ``make speed`` against the budget of 8 s (``doc/design_notes.md``, Cost of the runs that finish)
    * - R15
      - ``make sim`` stopped at 65.34 us with 'timestep too small' at tt, and mod_dc and wake stopped the same way at ss_hot and ss_cold: the slow latch let both outputs fall through the buffers' threshold, and the NOR latch was set and reset at once
      - breaks halfscale and wakeup
-     - A comparator whose set and reset are gated so they can never be asserted together (R21), with a fast latch
-     - ``mod_dc``, ``mod_sine`` and ``wake`` in every CI run at their corners. Still open: the records stop at tt, ss_hot and ss_cold on a slow regeneration taken in steps of several nanoseconds (``doc/design_notes.md``, Stops left in the whole-modulator runs; signoff/pending)
+     - A comparator whose set and reset are gated so they can never be asserted together (R21); small MIM loads on every node behind the latch, so none of them switches inside one step; chgtol 1e-14 in the modulator decks, so the step control sees the latch's charge (``doc/design_notes.md``, Stops cured)
+     - ``mod_dc``, ``mod_sine`` and ``wake`` in every CI run at their corners, each to the end of its record
    * - R16
      - The input switches opened before the unit top plates, so the units were top-plate sampled and the bootstrap's discharge reached the held charge
      - costs halfscale margin, adds distortion
-     - SMPT opens every top-plate switch at tick 7.5, half a tick before SMP opens the input side; the bootstrap pulls vbb away from the input only after its boosted gate has fallen below the input
-     - ``held`` prints ``held_error_pct_fs`` at 0, +-0.5 and +-0.9 FS (limit 0.05% FS; under 0.001% at tt, ss_cold, ss_hot and ff_hot by ``signoff sim``; no row judges it, so CI does not run it); ``rtl/tb_hacmon_ctrl.sv`` checks that SMPT falls half a tick before SMP
+     - SMPT opens every top-plate switch at tick 7.5, half a tick before SMP opens the input side; the bootstrap pulls vbb away from the input only after its boosted gate has fallen below the input. The same order at the end of the transfer: INT opens at tick 15.5, half a tick before the units leave their references, since unit switches that opened first put a code-dependent charge into int1 (0.55% FS of half-scale error at tt, ``doc/design_notes.md``, Half-scale error from the end of integration)
+     - ``held`` prints ``held_error_pct_fs`` at 0, +-0.5 and +-0.9 FS (limit 0.05% FS; under 0.001% at tt, ss_cold, ss_hot and ff_hot by ``signoff sim``; no row judges it, so CI does not run it); ``rtl/tb_hacmon_ctrl.sv`` checks that SMPT falls half a tick before SMP and INT half a tick before the units; ``mod_dc`` at every corner
    * - R17
      - wake judged each common mode at every time point, so the switching ripple inside a sample counted as unsettled
      - makes the wakeup figure untrue
@@ -118,8 +118,8 @@ that will carry the check, and that part stands in signoff/pending.
    * - R21
      - The comparator latch was slowed to 10.5 ns (17 ns at ss_hot), and with a small input its outputs' common mode fell through the next stage's threshold before it regenerated
      - breaks halfscale, costs margin
-     - Minimum-length latch, buffers with a threshold near 0.4 V, set and reset each gated by the other side, NAND latch
-     - ``cmp`` prints the decision time at 10 uV to 10 mV, the slack to the strobe end and the time CMP and CMPN spend low together (20.7 ns, 9.8 ns and 0 ns at ss_cold by ``signoff sim``); ``cmp_float`` counts wrong decisions on floating inputs in the modulator's settings (0 of 51 at ss_cold). No row judges either, so CI does not run them
+     - Buffers with a threshold near 0.4 V, set and reset each gated by the other side, a NAND latch, and small MIM loads behind the latch; the latch stays at 4u/2u, because a minimum-length latch went undecided in the modulator runs (``doc/design_notes.md``, A fast latch in the modulator runs)
+     - ``cmp`` prints the decision time at 10 uV to 10 mV, the slack to the strobe end and the time CMP and CMPN spend low together (21.6 ns, 8.9 ns and 0 ns at ss_cold by ``signoff sim``); ``cmp_float`` counts wrong decisions on floating inputs, switched as in the modulator, with tight solver settings (0 of 51 at ss_cold). No row judges either, so CI does not run them
    * - R22
      - The logic's input bridges emitted X between 0.4 and 0.6 of vddd, and Verilog counted the X as clock edges
      - silent corruption of every modulator row

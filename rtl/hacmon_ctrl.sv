@@ -45,7 +45,8 @@ module hacmon_ctrl (
   localparam int P_CF2    = 16;
   localparam int P_IRST   = 17;
   localparam int P_VALID  = 18;
-  localparam int PHASES   = 19;
+  localparam int P_DAC    = 19;
+  localparam int PHASES   = 20;
 
   localparam logic [3:0] MID_CODE = 4'b1000;
 
@@ -71,7 +72,8 @@ module hacmon_ctrl (
     p = '0;
     p[P_SMP]    = during(h, 1, 16);
     p[P_SMPT]   = during(h, 1, 15);
-    p[P_INT]    = during(h, 17, 32);
+    p[P_INT]    = during(h, 17, 31);
+    p[P_DAC]    = during(h, 17, 32);
     p[P_FFS]    = during(h, 1, 3);
     p[P_FFH]    = during(h, 4, 16);
     p[P_TOPRST] = during(h, 17, 32) || during(h, 0, 2);
@@ -199,12 +201,15 @@ module hacmon_ctrl (
       end
     end
 
-  // Unit A and B come from one select flop and its complement, gated by INT. Out of run every B
-  // is high, so no unit bottom plate floats and none sits on both references.
+  // Unit A and B come from one select flop and its complement, gated by the DAC phase. Out of run
+  // every B is high, so no unit bottom plate floats and none sits on both references.
+  // The units hold their references half a tick past the end of INT. A unit switch that opens while
+  // INT still joins the top plates to the integrator puts its charge into the integrator, and the
+  // NMOS and PMOS switches of the two sides differ, so the error follows the code.
   logic [UNITS-1:0] unit_a, unit_b;
 
-  assign unit_a = select & {UNITS{phases[P_INT]}};
-  assign unit_b = ~select & {UNITS{phases[P_INT] | ~run}};
+  assign unit_a = select & {UNITS{phases[P_DAC]}};
+  assign unit_b = ~select & {UNITS{phases[P_DAC] | ~run}};
 
   assign out     = {phases[P_VALID], code, phases[P_IRST:0]};
   assign units_a = {~unit_a, unit_a};

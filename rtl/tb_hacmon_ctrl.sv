@@ -162,7 +162,7 @@ module ctrl_harness #(
                                 input logic [14:0] expect_select);
     logic [3:0] expect_cdac;
     logic [3:0] bits;
-    bit         e_smp, e_smpt, e_int, e_ffs, e_ffh, e_toprst, e_half, e_cmpck, e_nss, e_nsm, e_nsr;
+    bit         e_smp, e_smpt, e_int, e_dac, e_ffs, e_ffh, e_toprst, e_half, e_cmpck, e_nss, e_nsm, e_nsr;
     bit         e_cf1, e_cf2, e_irst, e_valid;
     int         n;
     string      where = $sformatf("sample %0d at tick %0.2f", sample, pos);
@@ -176,7 +176,8 @@ module ctrl_harness #(
 
     e_smp    = during(pos, 0.5, 8.0);
     e_smpt   = during(pos, 0.5, 7.5);
-    e_int    = during(pos, 8.5, 16.0);
+    e_int    = during(pos, 8.5, 15.5);
+    e_dac    = during(pos, 8.5, 16.0);
     e_ffs    = during(pos, 0.5, 1.5);
     e_ffh    = during(pos, 2.0, 8.0);
     e_toprst = during(pos, 8.5, 16.0) || during(pos, 0.0, 1.0);
@@ -235,7 +236,7 @@ module ctrl_harness #(
     end
 
     // DWA units during integration
-    if (e_int) begin
+    if (e_dac) begin
       if (unit_a !== expect_select)
         fail($sformatf("%s: A = %b, expected %b", where, unit_a, expect_select));
       if (unit_b !== ~expect_select)
@@ -243,7 +244,7 @@ module ctrl_harness #(
       if ($countones(unit_a) != expect_code)
         fail($sformatf("%s: %0d units on A for code %0d", where, $countones(unit_a), expect_code));
     end else if (unit_a !== '0 || unit_b !== '0) begin
-      fail($sformatf("%s: A = %b B = %b outside INT", where, unit_a, unit_b));
+      fail($sformatf("%s: A = %b B = %b outside the DAC phase", where, unit_a, unit_b));
     end
     check_complements(where);
 

@@ -51,8 +51,10 @@ def test_clean_logic_passes(tmp_path):
      "p[P_BIT0 +: 4] = during(h, 6, 17) ? sar : 4'b0000;"),
     ("assign units_a = {~unit_a, unit_a};", "assign units_a = {~unit_b, unit_b};"),
     ("assign units_b = {~unit_b, unit_b};", "assign units_b = {unit_b, unit_b};"),
-    ("assign unit_b = ~select & {UNITS{phases[P_INT] | ~run}};",
-     "assign unit_b = {UNITS{phases[P_INT] | ~run}};"),
+    ("assign unit_b = ~select & {UNITS{phases[P_DAC] | ~run}};",
+     "assign unit_b = {UNITS{phases[P_DAC] | ~run}};"),
+    ("assign unit_a = select & {UNITS{phases[P_DAC]}};",
+     "assign unit_a = select & {UNITS{phases[P_INT]}};"),
     ("p[P_SMPT]   = during(h, 1, 15);", "p[P_SMPT]   = during(h, 1, 16);"),
     ("if (pd) phase_fall <= '0;", "if (pd) phase_fall <= 'x;"),
 ])

@@ -46,13 +46,25 @@ Settings that were tried on a 4.4 us run at tt and not taken: gear (7% more time
 more), reltol 2e-3 (6% fewer time points and iterations, but a looser solution than the loop's 0.05%
 settling calls for), abstol 1e-10 with vntol 10 uV (3% fewer iterations) and xtrtol 15 (6% fewer points).
 
+**Cost of the runs that finish.** The loads behind the latch and chgtol 1e-14 raised `make speed` at tt to
+10.4 s a sample (557 time points, 2,460 Newton iterations, 399 PSP instances, run alone on 2026-12-21), where
+the same bench before them took 9.0 s (407 points, 1,937 iterations) on the same machine that day; the 6.8 s
+of the earlier measurement was taken before the comparator's gated latch. The budget of 8 s a sample is not
+met. Trials on copies of the speed bench (hand runs): abstol 1e-10 cut 1.5% of the iterations, xmu 0.4 cut 4%,
+xmu 0.25 and 0.1 added 6% and 15%, gear added 30%, bypass and itl4 10 or 20 changed nothing, and the five
+units of each 4x pair drawn as one device saved no time. In a record with every node saved, the steps stay
+near 0.1 ns from tick 0 to tick 9, where the SAR's top plates, bottom-plate drivers and the internal nodes of
+the MIM models (a 55 mOhm series resistor each) ring from step to step by about 0.5 mV under the trapezoidal
+rule, while the integrating phase after its first tick takes 5 points a half tick.
+
 **'Timestep too small' in the modulator runs.** With gear the long runs stopped at 20 to 40 us at ss_hot
 and ff_hot, always 1 or 7 ns after a clock edge, inside a comparator reset or regeneration. Slower bridge
 edges alone or input hysteresis alone did not cure it with gear. Trap with 200 ps bridge edges, and trap with
 hysteresis on the logic inputs, each ran 45 us at both corners, so the decks use trap and the bridges have
 both. The whole runs of the CI rehearsal still stopped the same way at tt (65 us), ss_hot (48 us) and
-ss_cold (50 us) in mod_dc, and at 12 to 18 us in wake. This is open. At ss the codes widened to 7 and 15 a
-few samples before the stop, so the 4u/2u latch, which decides in 17 ns at ss_hot, is the first suspect.
+ss_cold (50 us) in mod_dc, and at 12 to 18 us in wake. At ss the codes widened to 7 and 15 a few samples
+before the stop, so the 4u/2u latch, which decides in 17 ns at ss_hot, was the first suspect. The cure is under
+Quantizer (Set and reset together, Stops cured).
 
 ## Integrators
 
@@ -123,21 +135,36 @@ still stopped on 'timestep too small': mod_dc at tt (28.0 us), ss_hot (18.6 us) 
 mod_sine at tt (98.3 us) and wake at ss_cold (21.0 us). The ss_hot stop, recorded from 18.45 us with every node
 saved, reproduced at the same time. Both latch outputs had sunk to 0.44 to 0.47 V, the solver was taking 2 to
 3.7 ns steps on the slow regeneration, and within one 3.7 ns step or fell to 0.30 V and its buffer's output
-rose from 0 to 0.86 V; no step after that converged. A limit of 300 Newton iterations a point stopped at the
-same time. xtrtol 5 (4% more time) and a 5 ns maximum step (11% more) each ran that record past 20 us. On the
-whole modulator records xtrtol 5 did worse: idd at tt stopped at 10.6 us, mod_dc at ff_hot at 14.5 us, mod_sine
-at tt at 43.8 us and wake at ss_hot at 8.2 us, so the decks keep xtrtol 7. Neither setting bounds the step
-during a regeneration, which is what the mechanism calls for.
+rose from 0 to 0.86 V; no step after that converged, down to a step of 3.75e-20 s. xtrtol 5 and a 5 ns maximum
+step each ran that record past 20 us but stopped other records earlier, so neither was taken.
 
-**Half-scale error at ff_hot.** In the CI rehearsal mod_dc at ff_hot ran its 160 codes with the mean output
-0.658% FS below the input, where the first netlist read an error of 0.030% FS. The input there is the time average
-of INP - INN (0.4993 FS). Read at tick 7.5, where the units stop tracking, it is 0.49997 FS, because each
-sample's reconnection of the units kicks the input for about two ticks; against that value the error is
-0.726% FS. The cause is not found yet. The codes stay at 10 to 13 and y1 averages 0.004 FS, so the loop is
-stable and the error is a gain or offset in what it integrates.
+**Stops cured.** With chgtol 1e-14 in place of 1e-13 the same deck at +0.3 V stopped at 1.84 us at tt, the
+same way: the latch sank in 1.2 to 1.4 ns steps and its buffer, the set and reset gates and the output latch
+all switched inside one step. That short record made each trial take half a minute (hand runs outside the
+benches). A limit of 500 Newton iterations a point stopped at the same time, and a 0.5 ns maximum step ran
+through at five times the time points. A small capacitive load on the buffer outputs (20 fF) and on the set,
+reset and output latch nodes (10 fF) ran through with 40% fewer Newton iterations, because none of those nodes
+now switches in a few picoseconds. The loads alone were not enough at chgtol 1e-13 (40 us records stopped at
+31.9 us at tt and 24.4 us at ss_hot), while loads and chgtol 1e-14 together ran 40 us at tt and ss_hot, and then
+mod_dc's whole 163 us at tt, ss_hot, ss_cold and ff_hot, wake at ss_cold and the comparator benches (signoff
+sim, each at its corner). The loads are kit MIM capacitors in the strongarm cell, and the decks keep ngspice's
+default chgtol of 1e-14. The cmp bench at ss_cold now decides 10 uV in 21.6 ns, 8.9 ns before the strobe ends.
 
-**Solver tolerances and the modulator's accuracy.** The modulator decks use reltol 1e-3, chgtol 1e-13 and
-xtrtol 7 for speed, and these are too loose for the fast parts of the circuit. A ring of three kit inv_1 (a
+**Half-scale error from the end of integration.** In the CI rehearsal mod_dc at ff_hot ran its 160 codes with
+the mean output 0.658% FS below the input, where the first netlist read an error of 0.030% FS. Once the records
+ran through, tt read 0.551% FS low and ff_hot 0.558% (signoff sim). The loop was stable (codes 10 to 13, y1 mean
+under 0.003 FS), so the error was in what int1 integrates. INT and the unit selects ended on the same clock
+edge, and since the unit selects come straight from the logic's bridges, the unit switches opened about two
+gate delays before INT took the top plates off the integrator. Each unit switch then dropped its channel charge
+onto a floating bottom plate that was still coupled into the integrator, and since a P-side unit on VREFP sits
+behind a PMOS where the N-side unit on VREFN sits behind an NMOS, that charge follows the code: a gain error of
+the DAC. INT now ends at tick 15.5, half a tick before the units leave their references at 16.0, the rule of
+bottom-plate sampling applied to the end of the transfer. mod_dc then read 0.066% FS at tt, 0.081% at ss_hot,
+0.031% at ss_cold and 0.059% at ff_hot (signoff sim, all with the mean code above the input). int1 has 7 ticks
+to settle in place of 7.5; int1_settle gives 125 ns at tt and 206 ns at ss_cold, with 302 and 221 ns of slack.
+
+**Solver tolerances and the modulator's accuracy.** The modulator decks used reltol 1e-3, chgtol 1e-13 and
+xtrtol 7 for speed, and these were too loose for the fast parts of the circuit. A ring of three kit inv_1 (a
 hand run, not a project bench) oscillates with a 153 ps period at 1 ps steps, 504 ps with these settings, 200 ps
 with chgtol 1e-14 and 156 ps with reltol 1e-4, so gate delays in the modulator runs are wrong by up to three
 times. chgtol 1e-13 hides the charge of any node under about 100 fF from the step control. On the cmp_float
@@ -145,9 +172,11 @@ bench with a minimum-length latch these settings gave 21 to 29 wrong decisions o
 10 mV inputs among them, while reltol 1e-4, chgtol 1e-14 and xtrtol 1 gave none, and the 4u/2u latch gave 1 to
 21 wrong against none. With those settings the modulator records at ss_hot (to 25 us) and at tt with the
 minimum-length latch (to 110 us, codes 10 to 13) ran through, but a sample cost 1,570 to 1,710 time points and
-7,000 to 7,700 Newton iterations, about four times the present figures. A slower latch alone does not cure it:
-latches at L 0.5u to 2u still failed at chgtol 1e-14, because the steps grow with the slower fall of the common
-mode. The simulation budget and these tolerances have to be settled together.
+7,000 to 7,700 Newton iterations, about four times the present figures. The decks now take chgtol 1e-14 with
+reltol 1e-3 and xtrtol 7. A copy of cmp_float with these settings (hand runs, not a bench of the sign-off) gave
+3 wrong decisions of 51 at tt and 15 at ss_cold, all on the 10 uV strobes, and 7 at ff_hot, on the 10 uV and
+100 uV strobes. That is under 0.5% of the quantizer's step, and it sits inside the loop, which shapes it like
+the quantizer's own error.
 
 **Held input of the comparator bench.** With gear, reltol 1e-4, xtrtol 7 and one tick of tracking, a 10 uV
 strobe after a 10 mV one held 5.6 uV, because the input's settling rang across 20 ns steps. The bench now
