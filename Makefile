@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hacmon.toml
 
-.PHONY: all gmid rtl sim speed main_tt test pytest signoff clean
+.PHONY: all gmid rtl sim speed mismatch main_tt test pytest signoff clean
 
 all: rtl
 
@@ -26,6 +26,10 @@ sim: rtl
 speed: rtl
 	$(SIGNOFF) sim benches/speed.toml speed --corner tt
 	$(PYTHON) scripts/speed.py build/signoff/speed.sim.speed/spec/speed/tt 10.7e-6
+
+# fixed-seed mismatch figures, eight samples at tt
+mismatch:
+	$(SIGNOFF) sim benches/mismatch.toml mm_cmp mm_dac mm_nsq mm_ota1 --corner tt --samples 8 -j 2
 
 # the 288-sample sine record at tt alone
 main_tt: rtl

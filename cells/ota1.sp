@@ -30,31 +30,40 @@ xpcn OUTN VBPC topn VDDA sg13_lv_pmos w=30u l=1u ng=3 as=10.2p ad=10.2p ps=60.68
 
 * switched-capacitor CMFB
 * CMC is the control node. It is a port only so that the AC testbenches can set its DC level.
-* The sense capacitors hold CMREF - VBP, and CF1 refreshes the small pair from CMREF and VBP.
-* With CF1 and CF2 both high the outputs, CMREF, CMC and VBP are tied through the switches,
-* which charges every CMFB capacitor to its working voltage.
+* The sense capacitors Cc hold CMREF - VBP, and CF1 refreshes the Cr pair from CMREF and VBP.
+* With CF1 and CF2 both high the outputs, CMREF, CMC and VBP are tied through the switches. This
+* only brings the outputs near their settled common mode, because at 0.6 V the switches yield to
+* the OTA's own imbalance and CMC moves off VBP after release. The first reading after reset at
+* ss_cold in the wake bench sat 236 mV off with a 150 fF Cr and 83 mV off with 600 fF.
 xccp CMC OUTP cap_cmim w=14.1u l=14.1u ; 300 fF
 xccn CMC OUTN cap_cmim w=14.1u l=14.1u
-xcrp crtp crbp cap_cmim w=9.95u l=9.95u ; 150 fF
-xcrn crtn crbn cap_cmim w=9.95u l=9.95u
 
-xs1n_a crbp CF1 CMREF VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs1p_a crbp CF1B CMREF VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1n_b crtp CF1 VBP VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs1p_b crtp CF1B VBP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1n_c crbn CF1 CMREF VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs1p_c crbn CF1B CMREF VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1n_d crtn CF1 VBP VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs1p_d crtn CF1B VBP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Each refresh leaves Cc / (Cc + Cr) of the error on Cc, so Cr is twice Cc and the error left
+* by the reset window falls by three a sample rather than by 1.5.
+xcrp crtp crbp cap_cmim w=19.95u l=19.95u ; 600 fF
+xcrn crtn crbn cap_cmim w=19.95u l=19.95u
 
-xs2n_a crbp CF2 OUTP VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs2p_a crbp CF2B OUTP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2n_b crtp CF2 CMC VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs2p_b crtp CF2B CMC VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2n_c crbn CF2 OUTN VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs2p_c crbn CF2B OUTN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2n_d crtn CF2 CMC VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs2p_d crtn CF2B CMC VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The switches see only 0.48 V of gate drive at ss_cold, so they are four times the width a
+* 150 fF Cr had. The error still falls by the full factor of three a sample there (83, 29, 9.8,
+* 3.4 mV at the readings after reset in the wake bench). With those of ota2 they add 0.064 uA on
+* CMREF in power-down at ff_hot (pd bench, 0.774 against 0.707 uA).
+xs1n_a crbp CF1 CMREF VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs1p_a crbp CF1B CMREF VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs1n_b crtp CF1 VBP VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs1p_b crtp CF1B VBP VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs1n_c crbn CF1 CMREF VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs1p_c crbn CF1B CMREF VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs1n_d crtn CF1 VBP VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs1p_d crtn CF1B VBP VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+xs2n_a crbp CF2 OUTP VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2p_a crbp CF2B OUTP VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2n_b crtp CF2 CMC VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2p_b crtp CF2B CMC VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2n_c crbn CF2 OUTN VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2p_c crbn CF2B OUTN VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2n_d crtn CF2 CMC VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2p_d crtn CF2B CMC VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * power-down clamp
 xpdctl CMC PDAB VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch only, long for leakage

@@ -1,9 +1,9 @@
-"""Wake-up time: common modes read once a sample, settled, and codes out of reset."""
+"""Wake-up: time until the common modes settle and the codes leave reset, and the first codes after it."""
 
 import numpy as np
 
 from hacmon.bench import SAMPLE, TICK
-from hacmon.codes import rising_edges
+from hacmon.codes import LEVELS, level, rising_edges
 from hacmon.spicedata import DataError
 
 # VALID rises at tick 6.5 of its sample; the reading is taken at tick 15.9, just before int1's
@@ -66,3 +66,15 @@ def wake_time(instants, readings, first_valid, release, band=5e-3, settled_count
         target = np.mean(values[-settled_count:])
         times.append(instants[entry_index(values, target, band)])
     return max(times) - release
+
+
+def code_shift(found, count=16, reference_count=16):
+    """Mean level of the first `count` codes minus that of the `reference_count` after them, in % FS."""
+    found = np.asarray(found)
+    if len(found) < count + reference_count:
+        raise DataError(f"{len(found)} codes, need {count + reference_count}")
+    if np.any(found < 0) or np.any(found >= LEVELS):
+        raise DataError(f"codes outside 0 to {LEVELS - 1}")
+    first = np.mean(level(found[:count]))
+    later = np.mean(level(found[count:count + reference_count]))
+    return 100.0 * (first - later)

@@ -105,3 +105,31 @@ def test_short_record_fails():
     instants = np.arange(RELEASE, RELEASE + 10 * SAMPLE, SAMPLE)
     with pytest.raises(DataError):
         wake.wake_time(instants, {"y1": np.full(10, 0.6)}, RELEASE + SAMPLE, RELEASE)
+
+
+def test_code_shift_known_answer_and_sign():
+    # a code of 12 is level 9/15 and 11 is level 7/15, so the shift is 2/15 of full scale
+    found = np.array([12] * 16 + [11] * 16)
+    assert wake.code_shift(found) == pytest.approx(100 * 2 / 15)
+    assert wake.code_shift(found[::-1]) == pytest.approx(-100 * 2 / 15)
+
+
+def test_code_shift_reads_only_its_windows():
+    found = np.array([7, 8] * 8 + [8] * 16 + [0] * 10)
+    # levels -1/15 and +1/15 average to zero, the 8s sit at 1/15, and the trailing zeros are ignored
+    assert wake.code_shift(found) == pytest.approx(-100 / 15)
+
+
+def test_code_shift_short_record_fails():
+    with pytest.raises(DataError):
+        wake.code_shift(np.full(31, 8))
+
+
+def test_code_shift_garbled_code_fails():
+    found = np.full(32, 8)
+    found[5] = 16
+    with pytest.raises(DataError):
+        wake.code_shift(found)
+    found[5] = -1
+    with pytest.raises(DataError):
+        wake.code_shift(found)

@@ -1,0 +1,21 @@
+wake_codes: +0.3 V DC through the sense pair, PD released at 2 us, 32 codes after the first VALID
+.include $ROOT/benches/modulator.sp
+
+vpd pd_s 0 pwl(0 {vddd} 2u {vddd} 2.002u 0)
+rpd pd_s pd 1k
+
+* replica current for +0.3 V, as in mod_dc
+xsref sref_p sref_n sref_cm 0 sense
+vsref_cm sref_cm 0 {vcm}
+vsref sref_p sref_n dc 0.3
+fin inn inp vsref -1
+iload inn inp dc 0.3u
+
+.control
+set num_threads=1
+save v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn)
+tran 7.62939n 37.5u 0 30n
+linearize v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn)
+wrdata wake_codes.dat v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn)
+.endc
+.end

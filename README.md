@@ -34,29 +34,27 @@ loop is built with a quantizer gain of 3 rather than 4, which keeps a 20% drift 
 ## Results
 
 Figures from the whole `signoff run` of a CI rehearsal on a clean clone on 2026-12-21 (`bash .ci/run` with an
-empty HOME and the shared folder beside the clone, eight cores), schematic netlists with estimated wire loads,
-nominal matching. No layout is drawn yet, and the model rows have no model behind them yet.
+empty HOME and the shared folder beside the clone, eight cores shared with other simulations), schematic
+netlists with estimated wire loads, nominal matching. It ended SIGNOFF OPEN with both planted faults caught.
+The quantizer core is not drawn into the modulator runs yet, and the model rows have no model behind them yet.
 
-| Row (limit) | tt | ss_hot | ss_cold | ff_hot | From |
-| --- | --- | --- | --- | --- | --- |
-| int1_settle (<= 400 ns) | 125 | 195 | 206 | 141 | schematic, int1_settle |
-| int1_pm (>= 60 deg) | 92.9 | 92.4 | 95.0 | 85.7 | schematic, int1_loop |
-| int2_pm (>= 60 deg) | 86.9 | 91.1 | 97.4 | 82.5 | schematic, int2_loop |
-| noise at 100 C (<= 25 uVrms, stretch 15) | 19.9 | 20.2 | 20.2 | 19.8 | estimate from .noise plus kT/C, schematic |
-| supply_current (<= 200 uA) | 102.8 | | | | schematic, idd |
-| powerdown_current (<= 1 uA) | | | | 0.71 | schematic, pd |
-| halfscale (<= 0.5% FS) | stopped at 28.0 us | stopped at 18.6 us | stopped at 17.5 us | 0.658 (input 0.4993 FS, y2 mean 0.084 FS) | schematic, mod_dc |
-| wakeup (<= 10 us) | 9.93 | 12.86 | stopped at 21.0 us | 10.91 | schematic, wake |
-| main_tt (>= 65 dB) | stopped at 98.3 us | | | | schematic, mod_sine |
-| logic_bench, logic_reset (0) | 0, 0 | | | | RTL in Icarus |
-| sndr, sndr_mismatch, agreement, flow rows | not built | | | | |
+| Row (limit) | tt | ss_hot | ss_cold | ff_hot | Worst margin | From |
+| --- | --- | --- | --- | --- | --- | --- |
+| halfscale (<= 0.5% FS) | 0.066 | 0.081 | 0.031 | 0.059 | 0.42% FS at ss_hot | schematic, mod_dc |
+| main_tt (>= 65 dB) | 80.9 (ideal loop 89.1) | | | | 15.9 dB | schematic, mod_sine |
+| int1_settle (<= 400 ns) | 125 | 196 | 206 | 141 | 194 ns at ss_cold | schematic, int1_settle |
+| int1_pm (>= 60 deg) | 92.9 | 92.4 | 95.0 | 85.7 | 25.7 deg at ff_hot | schematic, int1_loop |
+| int2_pm (>= 60 deg) | 86.9 | 91.1 | 97.4 | 82.5 | 22.5 deg at ff_hot | schematic, int2_loop |
+| noise at 100 C (<= 25 uVrms, stretch 15) | 19.9 | 20.2 | 20.2 | 19.8 | 4.8 uVrms at ss_hot | estimate from .noise plus kT/C, schematic |
+| supply_current (<= 200 uA) | 102.9 | | | | 97 uA | schematic, idd |
+| powerdown_current (<= 1 uA) | | | | 0.71 | 0.29 uA | schematic, pd |
+| wakeup (<= 10 us) | 10.91 | 12.86 | 12.86 | 10.91 | missed by 2.86 us at ss_hot and ss_cold | schematic, wake |
+| logic_bench, logic_reset (0) | 0, 0 | | | | | RTL in Icarus |
+| sndr, sndr_mismatch, agreement, flow rows | not built | | | | | |
 
-"Stopped" means ngspice ended the transient with 'timestep too small' at that simulated time, so the row has
-no figure there and stands in signoff/pending. The one stop recorded with every node saved (mod_dc at ss_hot)
-came while the comparator's slow latch regenerated with steps of 2 to 3.7 ns, and a buffer behind it switched
-inside one step. Before the stops the loop converted the half-scale input with codes of 10 to 13 at every
-corner. At ff_hot, the one corner whose record ran to the end, the mean code sits 0.658% FS below the input,
-which is not explained yet. The planted faults were both caught.
+The mod_dc inputs read 0.4993 FS (tt), 0.4992 (ss_hot), 0.4993 (ss_cold) and 0.4994 (ff_hot), with y2
+averaging 0.087 to 0.095 FS. Every modulator record ran to its end. wakeup misses at every corner and stands
+in signoff/pending; its figure moves in whole samples of 0.977 us.
 
 The noise terms at tt and 100 C are 12.7 uVrms of kT/C, 12.7 of ota1 white noise (folded), 8.4 of ota1
 flicker and 1.8 of the sense pair. The bench bias reference branch reads 5.01 uA with PD low, the known
@@ -64,22 +62,20 @@ answer of the pd bench.
 
 signoff runs only the benches that a row judges, so cmp, cmp_float, held, bootsw, ctrl_cosim, ota1_cm and
 nsq_step did not run in the rehearsal. Their figures in doc/design_notes.md and doc/design_review.rst come from
-`signoff sim` runs of each bench while the blocks were designed, on the schematic.
+`signoff sim` runs of each bench on the schematic.
 
 ## Simulation time
 
-`make speed` (eleven samples at tt and a zero input, the first four in power-down and wake-up reset) gave 6.8 s
-of one ngspice thread a sample, with 409 accepted time points, 1,914 Newton iterations and 391 PSP instances
-(run on 2026-12-21 with three other simulations on the machine, before the comparator's gated latch was
-added). The first netlist took 16.3 s a sample on the same measure. A converting sample costs more than a
-reset one: in the rehearsal, with eight simulations sharing the eight cores, mod_dc at ff_hot took 10.2 s a
-sample over its 167 samples and mod_sine at tt 11.3 s a sample until it stopped. A second rehearsal on a clean
-clone of the final tree, after the pending rows were written, ended SIGNOFF OPEN and exited 0 in 32 minutes
-on eight cores with 88.2 CPU minutes, most of the modulator records stopping early as in the first. A rehearsal in which every modulator record ran to its end was not
-made, so the whole run's CPU time with complete records (about 1,100 samples) is an estimate of 190 to 210
-minutes from these per-sample figures. These costs are for reltol 1e-3, chgtol 1e-13 and xtrtol 7, which
-doc/design_notes.md shows to be too loose for the comparator and the kit gates; reltol 1e-4, chgtol 1e-14
-and xtrtol 1 cost about four times as much a sample.
+`make speed` (eleven samples at tt and a zero input, the first four in power-down and wake-up reset) gave
+10.4 s of one ngspice thread a sample, with 557 accepted time points, 2,460 Newton iterations and 399 PSP
+instances (run alone on 2026-12-21). That misses the budget of 8 s a sample. The same bench took 9.0 s that
+day before the loads behind the comparator's latch and the tighter charge tolerance that let the records run
+to their end (doc/design_notes.md, Cost of the runs that finish); the first netlist took 16.3 s.
+
+The CI rehearsal above took 70 minutes on eight cores and 251.9 CPU minutes, against the budget of 240, with
+other simulations sharing the machine. Its modulator records took 13.5 to 14.3 s a sample (mod_dc 2,260 to
+2,390 s for 167 samples at each corner, mod_sine 4,000 s for 295 samples). At the 10.4 s a sample of a quiet
+machine the same run needs about 207 CPU minutes, which on a 2-core machine is about 105 minutes of CI's 120.
 
 ## Commands
 
