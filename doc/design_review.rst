@@ -43,13 +43,13 @@ that will carry the check, and that part stands in signoff/pending.
    * - R6
      - CMFB capacitors discharge in power-down, so the common modes need 12 to 20 us after wake-up
      - breaks wakeup
-     - CMFB capacitors forced to their working voltage during PD and the reset window
-     - ``wake`` at every corner from the power-down operating point. Not built yet: the case with every CMFB capacitor discharged (signoff/pending, wake-discharged)
+     - CMFB capacitors forced during PD and the reset window; the forcing leaves the OTA's own imbalance, so the refresh capacitor is twice the sense capacitor and the error falls by three a sample (``doc/design_notes.md``, Slow wake-up from the switched-capacitor CMFB)
+     - ``wake`` at every corner from the power-down operating point; ``wake_discharged`` starts every CMFB capacitor at 0 V (6.02 us at ff_hot by ``signoff sim``; no row judges it, so CI does not run it)
    * - R7
      - A reset across Ci drags the OTA inputs to VCM and cuts the PMOS pair off for about 8 samples
      - breaks wakeup at ss_cold
      - Reset shorts OUTP to OUTN and holds the inputs on VCMI
-     - ``wake`` logs both OTA input common modes and ota1's tail Vsd once a sample (``wake_samples.csv`` in its run folder, with ``ota1_tail_vsd_min_v`` printed). Not built yet: the comparison of the first 16 codes with a run that never powered down (signoff/pending, wake-codes)
+     - ``wake`` logs both OTA input common modes and ota1's tail Vsd once a sample (``wake_samples.csv`` in its run folder, with ``ota1_tail_vsd_min_v`` printed). ``wake_codes`` compares the first 16 codes after VALID with the next 16 of the same record (0.500 against 0.508 FS at ss_cold by ``signoff sim``). Not built yet: the comparison with a run that never powered down (signoff/pending, wake-codes)
    * - R8
      - PD stops the clock, so a synchronous reset never acts and a unit can sit on both references
      - breaks powerdown_current and logic_reset

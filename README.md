@@ -36,46 +36,59 @@ loop is built with a quantizer gain of 3 rather than 4, which keeps a 20% drift 
 Figures from the whole `signoff run` of a CI rehearsal on a clean clone on 2026-12-21 (`bash .ci/run` with an
 empty HOME and the shared folder beside the clone, eight cores shared with other simulations), schematic
 netlists with estimated wire loads, nominal matching. It ended SIGNOFF OPEN with both planted faults caught.
-The quantizer core is not drawn into the modulator runs yet, and the model rows have no model behind them yet.
+The drawn quantizer core is not in the modulator runs yet, and the model rows have no model behind them yet.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_hot | Worst margin | From |
 | --- | --- | --- | --- | --- | --- | --- |
-| halfscale (<= 0.5% FS) | 0.066 | 0.081 | 0.031 | 0.059 | 0.42% FS at ss_hot | schematic, mod_dc |
-| main_tt (>= 65 dB) | 80.9 (ideal loop 89.1) | | | | 15.9 dB | schematic, mod_sine |
-| int1_settle (<= 400 ns) | 125 | 196 | 206 | 141 | 194 ns at ss_cold | schematic, int1_settle |
-| int1_pm (>= 60 deg) | 92.9 | 92.4 | 95.0 | 85.7 | 25.7 deg at ff_hot | schematic, int1_loop |
-| int2_pm (>= 60 deg) | 86.9 | 91.1 | 97.4 | 82.5 | 22.5 deg at ff_hot | schematic, int2_loop |
-| noise at 100 C (<= 25 uVrms, stretch 15) | 19.9 | 20.2 | 20.2 | 19.8 | 4.8 uVrms at ss_hot | estimate from .noise plus kT/C, schematic |
-| supply_current (<= 200 uA) | 102.9 | | | | 97 uA | schematic, idd |
-| powerdown_current (<= 1 uA) | | | | 0.71 | 0.29 uA | schematic, pd |
-| wakeup (<= 10 us) | 10.91 | 12.86 | 12.86 | 10.91 | missed by 2.86 us at ss_hot and ss_cold | schematic, wake |
+| halfscale (<= 0.5% FS) | 0.066 | 0.076 | 0.031 | 0.049 | 0.42% FS at ss_hot | schematic, mod_dc |
+| main_tt (>= 65 dB) | 85.6 (ideal loop 89.1) | | | | 20.6 dB | schematic, mod_sine |
+| int1_settle (<= 400 ns) | 158 | 215 | 218 | 169 | 182 ns at ss_cold | schematic, int1_settle |
+| int1_pm (>= 60 deg) | 93.5 | 95.2 | 101.1 | 87.1 | 27.1 deg at ff_hot | schematic, int1_loop |
+| int2_pm (>= 60 deg) | 89.4 | 94.0 | 108.3 | 85.8 | 25.8 deg at ff_hot | schematic, int2_loop |
+| noise at 100 C (<= 25 uVrms, stretch 15) | 18.5 | 19.0 | 19.0 | 18.6 | 6.0 uVrms at ss_hot | estimate from .noise plus kT/C, schematic |
+| supply_current (<= 200 uA) | 103.0 | | | | 97 uA | schematic, idd |
+| powerdown_current (<= 1 uA) | | | | 0.77 | 0.23 uA | schematic, pd |
+| wakeup (<= 10 us) | 6.02 | 7.00 | 7.00 | 6.02 | 3.0 us at ss_hot and ss_cold | schematic, wake |
 | logic_bench, logic_reset (0) | 0, 0 | | | | | RTL in Icarus |
 | sndr, sndr_mismatch, agreement, flow rows | not built | | | | | |
 
 The mod_dc inputs read 0.4993 FS (tt), 0.4992 (ss_hot), 0.4993 (ss_cold) and 0.4994 (ff_hot), with y2
-averaging 0.087 to 0.095 FS. Every modulator record ran to its end. wakeup misses at every corner and stands
-in signoff/pending; its figure moves in whole samples of 0.977 us.
+averaging 0.087 to 0.093 FS. Every modulator record ran to its end. The stretch noise row (15 uVrms) is missed.
+The wakeup figure moves in whole samples of 0.977 us.
 
-The noise terms at tt and 100 C are 12.7 uVrms of kT/C, 12.7 of ota1 white noise (folded), 8.4 of ota1
-flicker and 1.8 of the sense pair. The bench bias reference branch reads 5.01 uA with PD low, the known
-answer of the pd bench.
+The bench bias reference branch reads 5.01 uA with PD low, the known answer of the pd bench.
 
-signoff runs only the benches that a row judges, so cmp, cmp_float, held, bootsw, ctrl_cosim, ota1_cm and
-nsq_step did not run in the rehearsal. Their figures in doc/design_notes.md and doc/design_review.rst come from
-`signoff sim` runs of each bench on the schematic.
+signoff runs only the benches that a row judges, so cmp, cmp_float, held, bootsw, ctrl_cosim, ota1_cm,
+nsq_step, wake_discharged, wake_codes and the mismatch benches did not run in the rehearsal. Their figures in
+doc/design_notes.md and doc/design_review.rst come from `signoff sim` runs of each bench on the schematic.
 
 ## Simulation time
 
 `make speed` (eleven samples at tt and a zero input, the first four in power-down and wake-up reset) gave
 10.4 s of one ngspice thread a sample, with 557 accepted time points, 2,460 Newton iterations and 399 PSP
-instances (run alone on 2026-12-21). That misses the budget of 8 s a sample. The same bench took 9.0 s that
-day before the loads behind the comparator's latch and the tighter charge tolerance that let the records run
-to their end (doc/design_notes.md, Cost of the runs that finish); the first netlist took 16.3 s.
+instances (run alone on 2026-12-21, before the CMFB change of the wake-up fix). That misses the budget of 8 s a
+sample. The same bench took 9.0 s that day before the loads behind the comparator's latch and the tighter
+charge tolerance that let the records run to their end (doc/design_notes.md, Cost of the runs that finish); the
+first netlist took 16.3 s.
 
-The CI rehearsal above took 70 minutes on eight cores and 251.9 CPU minutes, against the budget of 240, with
-other simulations sharing the machine. Its modulator records took 13.5 to 14.3 s a sample (mod_dc 2,260 to
-2,390 s for 167 samples at each corner, mod_sine 4,000 s for 295 samples). At the 10.4 s a sample of a quiet
-machine the same run needs about 207 CPU minutes, which on a 2-core machine is about 105 minutes of CI's 120.
+The CI rehearsal above took 74 minutes on eight cores and 274.5 CPU minutes, against the budget of 240, with
+other simulations sharing the machine for most of it. Its modulator records took 14 to 15 s a sample (mod_dc
+2,370 to 2,570 s for 167 samples at each corner, mod_sine 4,200 s for 295 samples). The rehearsal before the
+wake-up fix, with the same records, took 70 minutes and 251.9 CPU minutes. At the 10.4 s a sample of a quiet
+machine the run needs about 207 CPU minutes by estimate, which on a 2-core machine is about 105 minutes of CI's
+120.
+
+## Layout
+
+A first cut of the quantizer core nsq (Cf1, Cf2, Cf3, the CDAC, CINT, CRES, their switches and the comparator) is drawn by
+layout/nsq.py: 240 unit MIMs in one common-centroid array inside a ring of dummies, top plates on TopMetal1,
+bottom-plate lines on Metal3 under a grounded Metal4 shield, and the comparator pairs interdigitated with
+dummies at both ends (129,110 um2). In hand runs it has no DRC error in the kit's KLayout deck and matches the
+schematic without its estimated wire loads in LVS, and nsq_step on the extracted core makes no wrong decision at
+tt, ss_hot and ff_hot and one at ss_cold. The modulator decks still simulate the schematic with estimated wire
+loads, and signoff/nsq.toml does not run in CI yet (signoff/pending, layout-nsq).
+
+![nsq layout](doc/nsq_layout.png)
 
 ## Commands
 
@@ -84,6 +97,7 @@ machine the same run needs about 207 CPU minutes, which on a 2-core machine is a
 | `make sim` | The main job: the whole modulator at tt on the half-scale input (mod_dc), printing the mean-code error, the input and the y1 and y2 means, then the seconds, time points and Newton iterations per sample and the PSP instance count of that run |
 | `make test` | The tests (pytest), then `signoff run signoff/hacmon.toml`, whole |
 | `make speed` | Eleven modulator samples at tt on one ngspice thread at a zero input (the first four in power-down and wake-up reset), printing the same cost figures |
+| `make mismatch` | The fixed-seed mismatch benches (comparator offsets of both pairs, DAC units, ota1's offset, the summing capacitors' ratios), eight samples at tt, printing each figure's mean and sigma |
 | `make main_tt` | The -1 dBFS sine record at tt alone (mod_sine, 32 + 256 samples), which `make test` also runs |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into build/gmid |
 | `make rtl` | The logic for d_cosim, build/rtl/hacmon_ctrl.vvp |
@@ -109,5 +123,6 @@ ihp-sg13g2 kit under `$PDK_ROOT`.
 | hacmon/ | measurement code (codes, sine fit, settling, loop gain, noise folding, currents, wake-up, held charge, comparator decisions, run cost) and the ideal loop |
 | scripts/ | gm/ID sweep, logic testbench runner, cost of a modulator sample |
 | tests/ | pytest tests, planted faults (tests/faults), test inputs (tests/cases) |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| layout/ | the gdstk script that draws the quantizer core nsq into build/layout, and the script of its picture |
+| signoff/ | the sign-off configuration of the macro and of the drawn quantizer core, the locked limits and the list of open items |
 | doc/ | design notes and the plan review table |

@@ -91,6 +91,20 @@ The white part is now integrated to ten times the loop's half-power corner.
 that shares its name with a deck parameter (vdd, vddd, vrefp, vrefn, vcm) into a new floating net named like
 `{vrefp}`. int1, ctrl and every net that reaches them use other names (REFP, REFN, CMREF, VDIG).
 
+**Slow wake-up from the switched-capacitor CMFB.** wake read 10.91 us at tt and ff_hot and 12.86 us at ss_hot
+and ss_cold. After the reset window each common-mode error shrank to 2/3 a sample, which is Cc / (Cc + Cr) with the
+refresh capacitor Cr at half the sense capacitor Cc, so an error of 0.1 to 0.4 V took 6 to 9 samples to reach the
+5 mV band. The error was that large because forcing the CMFB nodes during reset does not put the capacitors at
+their working voltage: with 0.48 V of gate drive at ss_cold the forcing switches gave way to the OTA's own
+imbalance (y1 242 mV low at the end of the window), and at release CMC moved off VBP against a gate capacitance
+about five times Cc, which stepped the outputs by about 70 mV at tt. Cr is now twice Cc (600 fF in ota1, 400 fF
+in ota2) and the CMFB switches four times wider, so the error falls by three a sample, and wake reads 6.02 us at
+tt and ff_hot and 7.00 us at ss_hot and ss_cold (signoff sim). The same change moved int1_settle to 158 ns at tt
+and 218 ns at ss_cold, noise at 100 C to 18.5 to 19.0 uVrms (less folded ota1 white noise under the larger load)
+and powerdown_current to 0.774 uA at ff_hot (junction leakage of the wider switches on CMREF), all by signoff
+sim. With every CMFB capacitor starting at 0 V (wake_discharged, ff_hot) the forcing recharges them within about
+0.1 us and wake-up reads the same 6.02 us.
+
 ## Quantizer
 
 **Comparator hysteresis.** The SR latch loaded the StrongARM outputs directly, and its gate capacitance
@@ -183,6 +197,40 @@ strobe after a 10 mV one held 5.6 uV, because the input's settling rang across 2
 tracks for 1.9 ticks, and with xtrtol 1 the held inputs land within 3% of the applied ones. Its both-low time
 counts only overlaps seen at a simulated time point, because an interpolation across one long step showed an
 overlap that neither end of the step held.
+
+**Offsets under mismatch.** With 8 fixed seeds at tt (`make mismatch`), the comparator's offset referred to the
+1x input has a sigma of 5.7 mV, not the 2.3 mV of the 1x pair alone, because the 4x pair's mismatch reaches the
+1x input multiplied by the pair ratio of about 4. The first search covered only +-10 mV and one seed tripped at
+9.1 mV, one step from the end, so the search now spans +-30 mV (1x) and +-8 mV (4x) and a search that never
+moves one end of its range fails the run. The DAC units spread by 0.106% about their side's mean (the kit's 1% um
+gives 0.107% for a 133 fF unit), ota1's offset has a sigma of 0.31 mV, and Cf1, Cf2 and Cf3 sit at 1.4999,
+1.5002 and 0.7498 times the 15 CDAC units with sigmas of 0.0012, 0.0013 and 0.0008.
+
+**Drawing the quantizer core.** The schematic's MIM sides of 3.213 and 2.701 um are off the 5 nm grid, so the
+units are drawn 3.215 and 2.70 um (0.1%, which LVS accepts); the Metal4 shield over the bottom-plate lines needed
+slits past 30 um of width, and landing pads under 0.144 um2 failed the Metal3 and Metal4 minimum area. With one
+Metal3 track a net in alphabetical order, TOPP ran beside TOPN and RESP beside TOPN: the extraction gave 49 fF
+between the top plates and nsq_step on the extracted core read k 2.84 with 7 wrong decisions at tt. The top plates
+and comparator nodes now run nearest the devices, in pairs between VSSA guard lines (k 2.97 at tt). With every
+comparator device drawn the same way round, dr took 1.91 fF to or against 0.59 fF from dl to ol and nsq_step
+decided trials down to -19 mV the wrong way; a VSSA column after every device and equal spans for twin nets bring
+the twins within 0.1 fF and the errors at tt to 0. Columns 0.5 um apart put 82 fF of wiring on ol and or, and the
+latch missed its set and reset window at ss_hot on trials of +2.7 and -1.2 mV; at 1 um spacing ol carries 55 fF
+and ss_hot reads no error. ss_cold still gives one wrong decision on the extracted core, the last trial of a
+conversion where the top plate reads -0.8 mV and CRES +0.2 mV: the top plate's 73 fF to VSSA and 39 fF to TOPN
+cut the step by 17% (lsb 13.8 mV against 16.3 mV on the schematic). All of these are hand runs of nsq_step on
+the extracted core.
+
+**Crossed corners.** The block benches ran once outside the sign-off at four crossings of the specification's
+ranges (hand runs of `signoff sim` with a scratch configuration): ff at 100 C and 1.08 V with bcs passives, ss at
+0 C and 1.08 V with bcs passives, ff at 100 C and 1.32 V with wcs passives, and ss at 100 C and 1.08 V with bcs
+passives. No block stopped working and no row was missed there. int1_settle read 173 to 198 ns, int1_pm 88.6 to
+97.8 deg, int2_pm 87.0 to 104.8 deg, noise at the corner's temperature 17.4 to 20.1 uVrms, held under 0.0005% FS,
+nsq_step no wrong decision, and the pd bench 0.14 to 0.84 uA (the highest at ff, 100 C, 1.32 V, wcs passives).
+The thinnest margins are the comparator's: 10 uV decides 3.1 ns before the strobe ends at ss, 100 C and 1.08 V
+with bcs passives, and 2.7 ns at the locked ss_hot corner (cmp bench, signoff sim), where the loads behind the
+latch added about 1 ns. The bootstrap puts 1.54 V across a device at ff, 100 C, 1.32 V with wcs passives. The
+logic's ctrl_cosim bench does not run there, because its deck takes no {vdd} from a corner.
 
 ## Input sampling
 
