@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Unit capacitance and unit spread of both DAC sides from the mm_dac record."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hacmon.mismatch import MeasurementError, capacitances, spread  # noqa: E402
+from hacmon import bench  # noqa: E402
 from hacmon.spicedata import DataError, read_wrdata  # noqa: E402
 
 UNITS = 15
@@ -30,15 +30,13 @@ def figures(record):
     }
 
 
-def main():
-    record = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "mm_dac.txt", VECTORS)
-    for name, value in figures(record).items():
-        print(f"{name} = {value:.6g}")
+def measure():
+    record = read_wrdata(bench.run_folder() / "mm_dac.txt", VECTORS)
+    try:
+        return figures(record)
+    except MeasurementError as error:
+        raise DataError(str(error)) from None
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, DataError) as error:
-        print(f"mm_dac: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main(measure)

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Ratios of the summing capacitors to the CDAC from the mm_nsq record."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hacmon.mismatch import MeasurementError, capacitances  # noqa: E402
+from hacmon import bench  # noqa: E402
 from hacmon.spicedata import DataError, read_wrdata  # noqa: E402
 
 SIDES = ("p", "n")
@@ -31,15 +31,13 @@ def figures(record):
     return result
 
 
-def main():
-    record = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "mm_nsq.txt", VECTORS)
-    for name, value in figures(record).items():
-        print(f"{name} = {value:.6g}")
+def measure():
+    record = read_wrdata(bench.run_folder() / "mm_nsq.txt", VECTORS)
+    try:
+        return figures(record)
+    except MeasurementError as error:
+        raise DataError(str(error)) from None
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, DataError) as error:
-        print(f"mm_nsq: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main(measure)
