@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hacmon.toml
 
-.PHONY: all gmid rtl sim speed mismatch main_tt test pytest signoff clean
+.PHONY: all gmid rtl layout sim speed mismatch main_tt test pytest signoff clean
 
 all: rtl
 
@@ -17,22 +17,28 @@ build/rtl/hacmon_ctrl.vvp: rtl/hacmon_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# the drawn quantizer core, which every modulator deck simulates extracted
+layout: build/layout/nsq.gds
+
+build/layout/nsq.gds: layout/nsq.py
+	$(PYTHON) layout/nsq.py
+
 # main job: the modulator at tt on the half-scale input
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt
 	$(PYTHON) scripts/speed.py build/signoff/hacmon.sim.mod_dc/spec/mod_dc/tt 163e-6
 
 # cost of a modulator sample on one ngspice thread
-speed: rtl
+speed: rtl layout
 	$(SIGNOFF) sim benches/speed.toml speed --corner tt
 	$(PYTHON) scripts/speed.py build/signoff/speed.sim.speed/spec/speed/tt 10.7e-6
 
 # fixed-seed mismatch figures, eight samples at tt
 mismatch:
-	$(SIGNOFF) sim benches/mismatch.toml mm_cmp mm_dac mm_nsq mm_ota1 --corner tt --samples 8 -j 2
+	$(SIGNOFF) sim $(CONFIG) mm_cmp mm_dac mm_nsq mm_ota1 --corner tt --samples 8 -j 2
 
 # the 288-sample sine record at tt alone
-main_tt: rtl
+main_tt: rtl layout
 	$(SIGNOFF) sim $(CONFIG) mod_sine --corner tt
 
 test: pytest signoff
@@ -40,8 +46,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/nsq.toml
 
 clean:
 	rm -rf build

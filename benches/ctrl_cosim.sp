@@ -40,23 +40,23 @@ vgrid grid 0 pwl(0 0 2.00n 0 2.02n 0 2.04n 0 2.06n 0 2.08n 0 2.10n 0 2.12n 0 2.1
 + 2.44n 0 2.46n 0 2.48n 0 2.50n 0 2.52n 0 2.54n 0 2.56n 0 2.58n 0 2.60n 0 {tick/2} 0) r=0 td=2.96n
 rgrid grid 0 1k
 
-* comparator stand-in
+* comparator stand-in, swinging to VDDA as the comparator's output latch does
 * Codes 5, 12, 3 in the wake window, then 9, and 11 in the sample that PD ends. CMP changes at
-* the strobe after each decision. In the fifth sample it sits at exactly half supply across all
+* the strobe after each decision. In the fifth sample it sits at exactly half VDDD across all
 * four SAR edges, where a band between two thresholds would give X.
-vcmp cmp_src 0 pwl(0 0 {t_start + 3.5*tick} 0 {t_start + 3.5*tick + 0.5n} {vddd}
-+ {t_start + 4.5*tick} {vddd} {t_start + 4.5*tick + 0.5n} 0 {t_start + 5.5*tick} 0
-+ {t_start + 5.5*tick + 0.5n} {vddd} {t_start + 6.5*tick} {vddd} {t_start + 6.5*tick + 0.5n} 0
-+ {t_start + 18.5*tick} 0 {t_start + 18.5*tick + 0.5n} {vddd} {t_start + 20.5*tick} {vddd}
-+ {t_start + 20.5*tick + 0.5n} 0 {t_start + 36.5*tick} 0 {t_start + 36.5*tick + 0.5n} {vddd}
-+ {t_start + 38.5*tick} {vddd} {t_start + 38.5*tick + 0.5n} 0 {t_start + 50.5*tick} 0
-+ {t_start + 50.5*tick + 0.5n} {vddd} {t_start + 51.5*tick} {vddd}
-+ {t_start + 51.5*tick + 0.5n} 0 {t_start + 53.5*tick} 0 {t_start + 53.5*tick + 0.5n} {vddd}
-+ {t_start + 54.5*tick} {vddd} {t_start + 54.5*tick + 0.5n} 0 {t_start + 66.5*tick} 0
+vcmp cmp_src 0 pwl(0 0 {t_start + 3.5*tick} 0 {t_start + 3.5*tick + 0.5n} {vdd}
++ {t_start + 4.5*tick} {vdd} {t_start + 4.5*tick + 0.5n} 0 {t_start + 5.5*tick} 0
++ {t_start + 5.5*tick + 0.5n} {vdd} {t_start + 6.5*tick} {vdd} {t_start + 6.5*tick + 0.5n} 0
++ {t_start + 18.5*tick} 0 {t_start + 18.5*tick + 0.5n} {vdd} {t_start + 20.5*tick} {vdd}
++ {t_start + 20.5*tick + 0.5n} 0 {t_start + 36.5*tick} 0 {t_start + 36.5*tick + 0.5n} {vdd}
++ {t_start + 38.5*tick} {vdd} {t_start + 38.5*tick + 0.5n} 0 {t_start + 50.5*tick} 0
++ {t_start + 50.5*tick + 0.5n} {vdd} {t_start + 51.5*tick} {vdd}
++ {t_start + 51.5*tick + 0.5n} 0 {t_start + 53.5*tick} 0 {t_start + 53.5*tick + 0.5n} {vdd}
++ {t_start + 54.5*tick} {vdd} {t_start + 54.5*tick + 0.5n} 0 {t_start + 66.5*tick} 0
 + {t_start + 66.5*tick + 0.5n} {vddd/2} {t_start + 70.5*tick} {vddd/2}
-+ {t_start + 70.5*tick + 0.5n} 0 {t_start + 82.5*tick} 0 {t_start + 82.5*tick + 0.5n} {vddd}
-+ {t_start + 83.5*tick} {vddd} {t_start + 83.5*tick + 0.5n} 0 {t_start + 84.5*tick} 0
-+ {t_start + 84.5*tick + 0.5n} {vddd} {t_start + 86.5*tick} {vddd}
++ {t_start + 70.5*tick + 0.5n} 0 {t_start + 82.5*tick} 0 {t_start + 82.5*tick + 0.5n} {vdd}
++ {t_start + 83.5*tick} {vdd} {t_start + 83.5*tick + 0.5n} 0 {t_start + 84.5*tick} 0
++ {t_start + 84.5*tick + 0.5n} {vdd} {t_start + 86.5*tick} {vdd}
 + {t_start + 86.5*tick + 0.5n} 0)
 rcmp cmp_src CMP 1k
 

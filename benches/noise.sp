@@ -5,6 +5,8 @@ noise: summing-node noise of int1 in its integrating phase, and of the sense pai
 .include cells/ota1.sp
 .include $ROOT/cells/int1.sp
 .include cells/sense.sp
+.include cells/strongarm.sp
+.include cells/nsq.sp
 
 * supplies and references
 * Nets keep clear of the parameter names (vrefp, vcm ...), which ngspice rewrites inside int1.
@@ -105,6 +107,36 @@ xsense inp inn cmref 0 sense
 xcs cstop cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u ab ab ab ab ab ab ab ab ab ab ab ab ab ab ab b b b b b b b b b b b b b b b refp refn vdda 0 dac15
 vcs cstop 0 dc 0.2 ac 1
 
+* quantizer cores held still, to read their capacitances at this corner
+* Each core has its own driven port, so the four read-outs share one AC run.
+xdqon hi qon qonb dvdd drv
+xdqoff 0 qoff qoffb dvdd drv
+
+* top plate with its bottoms on the sampled inputs, as when the reset opens
+xqtop cmref cmref cmref cmref cmref cmref qon qonb qoff qoffb qoff qoffb qon qonb qoff qoffb qoff qoffb qoff qoffb qoff qoffb
++ qoff qoffb qoff qoffb qon qonb qoff qoffb qtcmp qttopp qttopn cmref cmref refp refn cmref vdda 0 nsq
+vqttopp qttopp 0 dc {vcm} ac 1
+vqttopn qttopn 0 dc {vcm}
+
+* CDAC from its own VREFP into the held top plate, every P-side bottom on VREFP and the half unit on VREFN
+xqdac cmref cmref cmref cmref cmref cmref qon qonb qoff qoffb qoff qoffb qon qonb qon qonb qon qonb qon qonb qoff qoffb
++ qoff qoffb qoff qoffb qon qonb qoff qoffb qdcmp qdtopp qdtopn cmref cmref qdrefp refn cmref vdda 0 nsq
+vqdrefp qdrefp 0 dc {vrefp} ac 1
+vqdtopp qdtopp 0 dc {vcm}
+vqdtopn qdtopn 0 dc {vcm}
+
+* CRES alone, CINT held on VCM
+xqres cmref cmref cmref cmref cmref cmref qon qonb qoff qoffb qon qonb qon qonb qoff qoffb qoff qoffb qoff qoffb qoff qoffb
++ qoff qoffb qoff qoffb qon qonb qoff qoffb qrcmp qrtopp qrtopn qrresp qrresn refp refn cmref vdda 0 nsq
+vqrresp qrresp 0 dc {vcm} ac 1
+vqrresn qrresn 0 dc {vcm}
+
+* CRES merged with CINT
+xqmerge cmref cmref cmref cmref cmref cmref qon qonb qoff qoffb qon qonb qon qonb qoff qoffb qoff qoffb qoff qoffb qoff qoffb
++ qoff qoffb qon qonb qoff qoffb qoff qoffb qmcmp qmtopp qmtopn qmresp qmresn refp refn cmref vdda 0 nsq
+vqmresp qmresp 0 dc {vcm} ac 1
+vqmresn qmresn 0 dc {vcm}
+
 * input source that .noise asks for, not used since only output noise is read
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k noisy=0
@@ -120,6 +152,14 @@ save all
 ac lin 1 1meg 1meg
 let cs1 = mag(i(vcs)) / (2 * pi * frequency)
 wrdata noise_cs1.dat cs1
+let ctop = mag(i(vqttopp)) / (2 * pi * frequency)
+wrdata noise_ctop.dat ctop
+let cdac = mag(i(vqdtopp)) / (2 * pi * frequency)
+wrdata noise_cdac.dat cdac
+let cres = mag(i(vqrresp)) / (2 * pi * frequency)
+wrdata noise_cres.dat cres
+let cmerge = mag(i(vqmresp)) / (2 * pi * frequency)
+wrdata noise_cmerge.dat cmerge
 noise v(sump, sumn) vnin dec 20 1 10g
 setplot noise1
 wrdata noise_sum.dat onoise_spectrum

@@ -1,4 +1,4 @@
-wake_codes: +0.3 V DC through the sense pair, PD released at 2 us, 32 codes after the first VALID
+wake_codes: +0.3 V DC through the sense pair, PD released at 2 us, 16 codes after the first VALID
 .include $ROOT/benches/modulator.sp
 
 vpd pd_s 0 pwl(0 {vddd} 2u {vddd} 2.002u 0)
@@ -13,9 +13,9 @@ iload inn inp dc 0.3u
 
 .control
 set num_threads=1
-save v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn)
-tran 7.62939n 37.5u 0 30n
-linearize v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn)
-wrdata wake_codes.dat v(code3) v(code2) v(code1) v(code0) v(valid) v(inp) v(inn)
+save v(code3) v(code2) v(code1) v(code0) v(valid) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.xint1.xota.tail) v(vdda)
+tran 7.62939n 20.8u 1.9u 30n
+linearize v(code3) v(code2) v(code1) v(code0) v(valid) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.xint1.xota.tail) v(vdda)
+wrdata wake_codes.dat v(code3) v(code2) v(code1) v(code0) v(valid) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.xint1.xota.tail) v(vdda)
 .endc
 .end

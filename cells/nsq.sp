@@ -174,18 +174,6 @@ xpnssp intp NSSB TOPP VDDA sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 xnnsmp intp NSM RESP VSSA sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpnsmp intp NSMB RESP VDDA sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* estimated wire loads
-cw_topp TOPP VSSA 15f ; estimated wire load
-cw_resp RESP VSSA 10f ; estimated wire load
-cw_intp intp VSSA 5f ; estimated wire load
-cw_bf1p bf1p VSSA 5f ; estimated wire load
-cw_bf2p bf2p VSSA 5f ; estimated wire load
-cw_bf3p bf3p VSSA 5f ; estimated wire load
-cw_bd3p bd3p VSSA 5f ; estimated wire load
-cw_bd2p bd2p VSSA 5f ; estimated wire load
-cw_bd1p bd1p VSSA 3f ; estimated wire load
-cw_bd0p bd0p VSSA 3f ; estimated wire load
-
 * N side
 
 * Cf1 = 16C from Y1, Cf2 = 16C from Y2, Cf3 = 8C from U, unit C = 16 fF
@@ -354,23 +342,6 @@ xnnssn intn NSS TOPN VSSA sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.6
 xpnssn intn NSSB TOPN VDDA sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnnsmn intn NSM RESN VSSA sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpnsmn intn NSMB RESN VDDA sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* estimated wire loads
-cw_topn TOPN VSSA 15f ; estimated wire load
-cw_resn RESN VSSA 10f ; estimated wire load
-cw_intn intn VSSA 5f ; estimated wire load
-cw_bf1n bf1n VSSA 5f ; estimated wire load
-cw_bf2n bf2n VSSA 5f ; estimated wire load
-cw_bf3n bf3n VSSA 5f ; estimated wire load
-cw_bd3n bd3n VSSA 5f ; estimated wire load
-cw_bd2n bd2n VSSA 5f ; estimated wire load
-cw_bd1n bd1n VSSA 3f ; estimated wire load
-cw_bd0n bd0n VSSA 3f ; estimated wire load
-
-* reference lines
-cw_vrefp VREFP VSSA 20f ; estimated wire load
-cw_vrefn VREFN VSSA 20f ; estimated wire load
-cw_vcm VCM VSSA 20f ; estimated wire load
 
 * comparator
 * The top plates carry minus the sum and CRES minus the shaped error, so both pairs are crossed

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hacmon.spicedata import DataError
+from hacmon.spicedata import DataError, read_table
 
 
 def read_complex_wrdata(path, names):
@@ -15,12 +15,7 @@ def read_complex_wrdata(path, names):
     file of n vectors has 3n columns.
     """
     path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such data file")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise DataError(f"{path}: unreadable data ({error})") from None
+    table = read_table(path)
     if table.shape[0] < 2 or table.shape[1] != 3 * len(names):
         raise DataError(f"{path}: {table.shape} values, expected 3 columns for each of {len(names)} vectors")
     if not np.all(np.isfinite(table)):

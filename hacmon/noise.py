@@ -8,13 +8,17 @@ The flicker part is slow and is integrated only over the signal band.
 We stop the white integral at ten times the loop's half-power corner. A single-pole loop keeps
 94% of its noise below that, and what lies above is the thermal noise of switches and wires
 against the capacitors, which the kT/C term already counts.
+
+The quantizer adds the kT/C of its top plates, CINT and CRES, white once a sample and shaped
+by the loop's NTF in band.
 """
 
 import math
+from pathlib import Path
 
 import numpy as np
 
-from hacmon.spicedata import DataError
+from hacmon.spicedata import DataError, read_table
 
 BOLTZMANN = 1.380649e-23
 OSR = 64
@@ -113,3 +117,78 @@ def rms_uv(power):
     if not math.isfinite(power) or power < 0:
         raise DataError(f"bad noise power {power!r}")
     return math.sqrt(power) * 1e6
+
+
+# Quantizer core
+
+SAMPLE_RATE = 1.024e6
+QUANTIZER_GAIN = 3.0
+PAIR_RATIO = 4.0
+COEFFICIENTS = {"a0": 0.25, "a1": 0.5, "a2": 0.5, "c1": 1.0, "c2": 0.5}
+
+
+def read_capacitance(path):
+    """Capacitance in F from the first row of an AC read-out (frequency, real part, imaginary part)."""
+    path = Path(path)
+    table = read_table(path)
+    if table.shape[0] < 1 or table.shape[1] < 2 or not np.isfinite(table[0, 1]) or table[0, 1] <= 0:
+        raise DataError(f"{path}: no capacitance")
+    return float(table[0, 1])
+
+
+def band_gain(numerator, denominator, band=BAND, rate=SAMPLE_RATE, points=4001):
+    """Share of a unit-variance white sequence's power that a filter in z^-1 passes into `band`."""
+    low, high = (2 * math.pi * f / rate for f in band)
+    if not 0 <= low < high <= math.pi:
+        raise DataError(f"band {band[0]:g} to {band[1]:g} Hz does not fit under {rate / 2:g} Hz")
+    omega = np.linspace(low, high, points)
+    delay = np.exp(-1j * omega)
+    response = np.polyval(numerator[::-1], delay) / np.polyval(denominator[::-1], delay)
+    return float(np.trapezoid(np.abs(response) ** 2, omega) / math.pi)
+
+
+def loop_transfer(k=QUANTIZER_GAIN, coefficients=COEFFICIENTS):
+    """NTF1 / STF of the modulator, from the quantizer input to the modulator input, in z^-1."""
+    a0, a1, a2, c1, c2 = (coefficients[name] for name in ("a0", "a1", "a2", "c1", "c2"))
+    numerator = np.array([1.0, -2.0, 1.0])
+    denominator = np.array([1.0, k * a1 * c1 - 2, 1 - k * a1 * c1 + k * a2 * c1 * c2])
+    # the STF is 1 - (1 - k a0) NTF1, so NTF1 / STF keeps NTF1's zeros over a new denominator
+    return numerator, denominator - (1 - k * a0) * numerator
+
+
+def quantizer_band(temp_c, top, dac, integrating, residue, k=QUANTIZER_GAIN, g=PAIR_RATIO, band=BAND):
+    """In-band input-referred power in V^2 of the quantizer's kT/C, split into top plate and residue path.
+
+    Every capacitance is one side's. Noise on the top plates adds to the sum ahead of the SAR.
+    Noise on CRES passes the 4x pair, so it reaches the same point through g z^-1 over the
+    noise-shaping pole. Both are then shaped by NTF1 and referred to the input through Ctop / Cdac,
+    since the CDAC and the feedback DAC share VREFP and VREFN.
+    """
+    for name, value in (("Ctop", top), ("Cdac", dac), ("CINT", integrating), ("CRES", residue)):
+        if not math.isfinite(value) or value <= 0:
+            raise DataError(f"bad {name} {value!r}")
+    kt = BOLTZMANN * (temp_c + 273.15)
+    numerator, denominator = loop_transfer(k)
+    referred = (top / dac) ** 2
+
+    top_reset = 2 * kt / top
+    top_power = top_reset * referred * band_gain(numerator, denominator, band)
+
+    # CINT reset, its share with the floating top plate, then its merge into CRES
+    total = integrating + top
+    shared = kt * integrating / total**2 + kt * top / (integrating * total)
+    a = integrating / (integrating + residue)
+    rho = top / total
+    merged = kt * integrating / (residue * (integrating + residue))
+    residue_noise = 2 * (a**2 * shared + merged)
+    path_numerator = np.convolve([0.0, g], numerator)
+    path_denominator = np.convolve([1.0, -(1 - a - g * a * rho)], denominator)
+    residue_power = residue_noise * referred * band_gain(path_numerator, path_denominator, band)
+
+    return {
+        "top": top_power,
+        "residue": residue_power,
+        "total": top_power + residue_power,
+        "rho": rho,
+        "a": a,
+    }

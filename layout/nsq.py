@@ -22,9 +22,14 @@ RING_GAP = 7.6  # room for a TopMetal1 spine 1.64 um from the plates on both sid
 COLUMNS = 8
 UNIT, CU, HALF_CU = 3.215, 2.70, 1.895  # the schematic's 3.213, 2.701 and 1.895 um on the 5 nm grid
 LINE_PITCH = 0.6
+GUARD_STEPS = 3  # a guarded exit column keeps 1.6 um of air to its VSSA guards
+EXIT_MARGIN = 3.5  # the comparator's pairs fit between the left and right exits
+DROP_BELOW = 1.6  # at 1.5 um the shield opening left a Metal4 sliver of 50 nm (M4.a)
 SENSITIVE = ("TOPP", "TOPN", "RESP", "RESN", "intp", "intn")
-GUARDED = SENSITIVE + tuple("xcmp_" + net for net in ("dl", "dr", "ol", "or", "olb", "orb"))
+GUARDED = (("RESP", "RESN", "intp", "intn") + tuple("xcmp_" + net for net in ("dl", "dr", "ol", "or", "olb", "orb"))
+           + ("TOPP", "TOPN"))
 TRACK_PITCH = 0.6
+LOAD_Y = 3.0
 
 cell = gdstk.Cell("nsq")
 
@@ -130,16 +135,15 @@ def row(top, bottoms, side):
     return top, nets, sizes
 
 
+# Each side's rows form one block, common-centroid within itself, so P and N meet at one row
+# boundary a block. With alternate rows and paired channel tracks `signoff extract` gave 38.7 fF
+# from TOPP to TOPN, and nsq_step at ss_cold a CDAC step 18% below the schematic's.
+SUM_ROWS = ("bf1", "bf2", "32313h23", "bf3", "32303123", "bf2", "bf1")
 PLAN = (
-    [row("RESP", "VSSA", "p"), row("RESN", "VSSA", "n")] * 6
-    + [row("TOPP", "bf1p", "p"), row("TOPN", "bf1n", "n"),
-       row("TOPP", "bf2p", "p"), row("TOPN", "bf2n", "n"),
-       row("TOPP", "32313h23", "p"), row("TOPN", "32313h23", "n"),
-       row("TOPP", "bf3p", "p"), row("TOPN", "bf3n", "n"),
-       row("TOPP", "32303123", "p"), row("TOPN", "32303123", "n"),
-       row("TOPP", "bf2p", "p"), row("TOPN", "bf2n", "n"),
-       row("TOPP", "bf1p", "p"), row("TOPN", "bf1n", "n")]
-    + [row("intp", "VSSA", "p"), row("intn", "VSSA", "n")] * 2
+    [row("RESN", "VSSA", "n")] * 6 + [row("RESP", "VSSA", "p")] * 6
+    + [row("TOPP", bottoms if bottoms[0].isdigit() else bottoms + "p", "p") for bottoms in SUM_ROWS]
+    + [row("TOPN", bottoms if bottoms[0].isdigit() else bottoms + "n", "n") for bottoms in SUM_ROWS]
+    + [row("intn", "VSSA", "n")] * 2 + [row("intp", "VSSA", "p")] * 2
 )
 LEFT_TOPS = ("RESP", "TOPP", "intp")
 
@@ -175,15 +179,28 @@ def column(net, x, y):
 
 
 def draw_channel(top, ports):
-    """Tracks from the top down. The top plates and the comparator's nodes go last, nearest the
-    devices, in pairs between guards.
+    """Tracks from the top down. CRES, CINT, the comparator's nodes and last the top plates go
+    nearest the devices, in pairs between guards.
 
     Both nets of a pair get the same track span and the same column heights, so neither takes
-    more wiring capacitance than its twin.
+    more wiring capacitance than its twin. A pair whose columns lie apart, one side's left of the
+    other's, shares one track split in two, each half with a space more to the guards, and the
+    shorter net's half reaches out until both carry the same length of wire.
     """
-    names = sorted(({net for net, _, _ in columns} | set(ports)) - set(GUARDED))
+    span = {}
+    for net in {net for net, _, _ in columns} | set(ports):
+        xs = [x for name, x, _ in columns if name == net] or [-2.0, -1.0]
+        span[net] = [min(xs), max(xs)]
+    names = sorted(set(span) - set(GUARDED))
     pairs = [GUARDED[i:i + 2] for i in range(0, len(GUARDED), 2)]
-    order = names + [name for a, b in pairs for name in ("guard", "space", a, "space", b, "space")] + ["guard"]
+    split = [(a, b) for a, b in pairs if span[a][1] < span[b][0]]
+    order = list(names)
+    for a, b in pairs:
+        if (a, b) in split:
+            order += ["guard", "space", "space", a, "space", "space"]
+        else:
+            order += ["guard", "space", a, "space", b, "space"]
+    order.append("guard")
     low = min(x for _, x, _ in columns) - 1.0
     high = max(x for _, x, _ in columns) + 0.5
     y_of = {}
@@ -195,14 +212,19 @@ def draw_channel(top, ports):
             box(METAL[3], low - 0.15, y - 0.15, high + 0.15, y + 0.15)
         elif net != "space":
             y_of[net] = y
-    span = {}
-    for net in y_of:
-        xs = [x for name, x, _ in columns if name == net] or [-2.0, -1.0]
-        span[net] = (min(xs), max(xs))
     reach = dict(y_of)
     for a, b in pairs:
-        span[a] = span[b] = (min(span[a][0], span[b][0]), max(span[a][1], span[b][1]))
-        reach[b] = y_of[a]
+        if (a, b) in split:
+            y_of[b] = reach[b] = y_of[a]
+            wire = {net: span[net][1] - span[net][0]
+                    + sum(abs(y - y_of[net]) for name, _, y in columns if name == net) for net in (a, b)}
+            if wire[a] < wire[b]:
+                span[a][0] -= wire[b] - wire[a]
+            else:
+                span[b][1] += wire[a] - wire[b]
+        else:
+            span[a] = span[b] = [min(span[a][0], span[b][0]), max(span[a][1], span[b][1])]
+            reach[b] = y_of[a]
     for net, y in y_of.items():
         box(METAL[3], span[net][0] - 0.15, y - 0.15, span[net][1] + 0.15, y + 0.15)
         tracks[net] = (span[net][0], span[net][1], y)
@@ -274,9 +296,11 @@ def bulk_strip(x0, x1, pmos, net):
 PAIR_ORDER = ["xb1", "xa4a", "xb4a", "xb4b", "xa4b", "xa4c", "xb4c", "xb4d", "xa4d", "xa4e", "xb4e", "xa1"]
 
 
-def device_row(transistors, reserved):
-    """Places the devices on the top plates first, so those nets stay short, then the rest.
-    The comparator's NMOS end one section and its PMOS begin the next, so its nodes stay short.
+def device_row(transistors, loads, reserved):
+    """Places the switches of the P top plate and CINT left of the array's left exits and those of
+    N right of its right exits, mirrored, with the comparator's pairs under the array between them,
+    so that each top-plate and CINT net stays on its own side. The comparator's other NMOS end
+    the next NMOS section and its PMOS begin the following one, so its nodes stay short.
 
     Sections alternate NMOS and PMOS, each with its own tap strip, and skip the x spans of the
     array's columns.
@@ -284,14 +308,23 @@ def device_row(transistors, reserved):
     by_name = {device[0]: device for device in transistors}
     pairs = [by_name["xcmp_" + name] for name in PAIR_ORDER]
     dummy = ("dummy", False, "VSSA", "VSSA", "VSSA", 6.0, 1.0)
-    near = [d for d in transistors if d not in pairs and set(d[2:5]) & set(GUARDED)]
-    rest = [d for d in transistors if d not in pairs and d not in near]
-    switches = [d for d in near if not d[0].startswith("xcmp_")]
-    latch = [d for d in near if d[0].startswith("xcmp_")]
-    sections = [([dummy] + pairs + [dummy] + [d for d in switches + latch if not d[1]], False),
-                ([d for d in latch + switches if d[1]], True),
-                ([d for d in rest if not d[1]], False),
-                ([d for d in rest if d[1]], True)]
+    latch = [d for d in transistors if d[0].startswith("xcmp_") and d not in pairs]
+    near = [d for d in transistors if not d[0].startswith("xcmp_") and set(d[2:5]) & set(GUARDED)]
+    rest = [d for d in transistors if not d[0].startswith("xcmp_") and d not in near]
+
+    def switches(side, pmos):
+        chosen = [d for d in near if d[0].endswith(side) and d[1] == pmos]
+        return sorted(chosen, key=lambda d: ("rst", "nss", "nsm", "nsr").index(d[0][2:-1]))
+
+    left = [(switches("p", False)[::-1], False), (switches("p", True)[::-1], True)]
+    core = [d for d in latch if set(d[2:5]) & set(GUARDED)]
+    logic = [d for d in latch if d not in core]
+    sections = left + [([dummy] + pairs + [dummy], False),
+                       (switches("n", True), True),
+                       (switches("n", False) + [d for d in logic + core if not d[1]], False),
+                       ([d for d in core if d[1]] + loads + [d for d in logic if d[1]], True),
+                       ([d for d in rest if not d[1]], False),
+                       ([d for d in rest if d[1]], True)]
 
     def clear(x, span):
         for low, high in sorted(reserved):
@@ -299,12 +332,17 @@ def device_row(transistors, reserved):
                 x = high + 0.6
         return x
 
-    x = 0.0
+    # the P side ends before the left exits
+    x = min(low for low, _ in reserved) - 0.6 - sum(3.0 + sum(d[6] + 3.38 for d in group) for group, _ in left)
     tallest = 0.0
     for group, is_pmos in sections:
         start = clear(x + 1.0, 0.6)
         x = start + 0.8
-        for name, _, drain, gate, source, width, length in group:
+        for item in group:
+            if len(item) == 4:
+                x = draw_loads([item], clear(x, item[3] + 4.5), LOAD_Y)
+                continue
+            name, _, drain, gate, source, width, length = item
             x = transistor(clear(x, length + 3.38), is_pmos, drain, gate, source, width, length)
             tallest = max(tallest, width)
         bulk_strip(start, x, is_pmos, "VDDA" if is_pmos else "VSSA")
@@ -351,8 +389,8 @@ def draw_array(bottom, left):
     for top in sorted({top for top, _, _ in PLAN}):
         ys = [y_of[r] for r, (name, _, _) in enumerate(PLAN) if name == top]
         spine = left_spine if top in LEFT_TOPS else right_spine
-        box(METAL[6], spine - 0.82, min(ys) - 0.82, spine + 0.82, max(ys) + 0.82)
-        drop = (sorted(ys)[len(ys) // 2 - 1] + sorted(ys)[len(ys) // 2]) / 2
+        drop = min(ys) - DROP_BELOW
+        box(METAL[6], spine - 0.82, drop - 0.82, spine + 0.82, max(ys) + 0.82)
         stack(spine, drop, 3, 6)
         holes.append((spine, drop))
         exits.append((top, top in LEFT_TOPS, drop, spine))
@@ -398,26 +436,27 @@ def draw_exits(exits, area):
     """Metal3 lines out of the array on either side, then Metal2 columns down to the channel."""
     x0, _, x1, _ = area
     spans = []
-    for side, edge, step in ((True, x0 - 0.6, -LINE_PITCH), (False, x1 + 0.6, LINE_PITCH)):
+    margin = 0.6 + EXIT_MARGIN
+    for side, edge, step in ((True, x0 - margin, -LINE_PITCH), (False, x1 + margin, LINE_PITCH)):
         chosen = sorted((e for e in exits if e[1] == side), key=lambda e: -e[2])
         x = edge
         for net, _, y, end in chosen:
             if net in SENSITIVE:
                 column("VSSA", x, y + 1.0)
-                x += step
+                x += step * GUARD_STEPS
             box(METAL[3], min(x, end) - 0.15, y - 0.15, max(x, end) + 0.15, y + 0.15)
             via(2, x, y)
             column(net, x, y)
             x += step
             if net in SENSITIVE:
                 column("VSSA", x, y + 1.0)
-                x += step
+                x += step * GUARD_STEPS
         spans.append((min(edge, x), max(edge, x)))
     return spans
 
 
 def draw_loads(loads, x, y):
-    """Comparator MIM loads in a row, each top plate dropped beside its unit."""
+    """Comparator MIM loads in the device row, each top plate dropped beside its unit."""
     for name, top, bottom, size in loads:
         x += size / 2 + 0.6
         capacitor(x, y, size)
@@ -439,12 +478,10 @@ def main(out):
     array_bottom = channel_top + 9.0
     exits, area = draw_array(array_bottom, array_left)
     spans = draw_exits(exits, area)
-    load_start = spans[1][1] + 2.0
-    load_end = draw_loads(loads, load_start, channel_top + 4.0)
-    reserved = spans + [(area[0], area[0] + 1.0), (load_start, load_end)]
+    reserved = spans + [(area[0], area[0] + 1.0)]
 
     device_row_top = 8.0
-    tallest = device_row(transistors, reserved)
+    tallest = device_row(transistors, loads, reserved)
     if tallest + 1.0 > device_row_top:
         sys.exit(f"nsq: a {tallest} um device reaches the channel")
     ports = spice_lines(ROOT / "cells/nsq.sp")[0].split()[2:]

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +7,7 @@ import pytest
 from hacmon import noise
 from hacmon.spicedata import DataError
 
+CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = np.logspace(0, 10, 2001)
 K_T = noise.BOLTZMANN * 373.15
 
@@ -96,3 +98,72 @@ def test_bad_capacitance_and_power_fail():
         noise.ktc_band(100.0, 0.0)
     with pytest.raises(DataError):
         noise.rms_uv(float("nan"))
+
+
+# quantizer
+
+EDGE = math.pi / 64
+
+
+def second_difference_band(edge):
+    # (1/pi) times the integral of |1 - e^-jw|^4 = 6 - 8 cos w + 2 cos 2w from 0 to the band edge
+    return (6 * edge - 8 * math.sin(edge) + math.sin(2 * edge)) / math.pi
+
+
+def test_white_noise_through_a_second_difference():
+    share = noise.band_gain([1.0, -2.0, 1.0], [1.0], band=(0.0, 8e3))
+    assert share == pytest.approx(second_difference_band(EDGE), rel=1e-4)
+    first = noise.band_gain([1.0, -1.0], [1.0], band=(0.0, 8e3))
+    assert first == pytest.approx((2 * EDGE - 2 * math.sin(EDGE)) / math.pi, rel=1e-4)
+    assert share < first / 100
+
+
+def test_white_noise_unshaped_keeps_one_band_share():
+    assert noise.band_gain([1.0], [1.0], band=(0.0, 8e3)) == pytest.approx(1 / 64, rel=1e-6)
+
+
+def test_loop_transfer_at_k_3_and_k_4():
+    numerator, denominator = noise.loop_transfer(3.0)
+    assert list(numerator) == [1.0, -2.0, 1.0]
+    assert denominator == pytest.approx([0.75, 0.0, 0.0])
+    # k = 4 gives NTF1 = (1 - z^-1)^2 and a unity STF
+    _, denominator = noise.loop_transfer(4.0)
+    assert denominator == pytest.approx([1.0, 0.0, 0.0])
+
+
+def test_quantizer_known_answer():
+    # a = 0.25 and rho = 0.75 put the noise-shaping pole at zero, so the CRES path is 4 z^-1
+    top, dac, integrating, residue = 0.9e-12, 0.18e-12, 0.3e-12, 0.9e-12
+    parts = noise.quantizer_band(100.0, top, dac, integrating, residue, band=(0.0, 8e3))
+    shaped = second_difference_band(EDGE) / 0.75**2
+    referred = 5.0**2
+    assert parts["a"] == pytest.approx(0.25)
+    assert parts["rho"] == pytest.approx(0.75)
+    assert parts["top"] == pytest.approx(2 * K_T / top * referred * shaped, rel=1e-3)
+    shared = K_T / 1e-12 * (0.3 / 1.2**2 + 0.9 / (0.3 * 1.2))
+    merged = K_T / 1e-12 * 0.3 / (0.9 * 1.2)
+    residue_noise = 2 * (0.25**2 * shared + merged)
+    assert parts["residue"] == pytest.approx(residue_noise * referred * 16 * shaped, rel=1e-3)
+    assert parts["total"] == pytest.approx(parts["top"] + parts["residue"])
+
+
+def test_quantizer_top_and_dac_do_not_swap():
+    small_dac = noise.quantizer_band(100.0, 0.9e-12, 0.18e-12, 0.3e-12, 0.9e-12)
+    large_dac = noise.quantizer_band(100.0, 0.18e-12, 0.9e-12, 0.3e-12, 0.9e-12)
+    assert small_dac["top"] > 100 * large_dac["top"]
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-13, float("nan")])
+def test_quantizer_bad_capacitance_fails(value):
+    with pytest.raises(DataError):
+        noise.quantizer_band(100.0, 0.9e-12, value, 0.3e-12, 0.9e-12)
+
+
+def test_capacitance_read_out():
+    assert noise.read_capacitance(CASES / "noise_ctop.dat") == pytest.approx(926.6e-15, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["noise_ctop_garbled.dat", "noise_ctop_zero.dat", "noise_ctop_missing.dat"])
+def test_bad_capacitance_read_out_fails(name):
+    with pytest.raises(DataError):
+        noise.read_capacitance(CASES / name)

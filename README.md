@@ -80,13 +80,17 @@ machine the run needs about 207 CPU minutes by estimate, which on a 2-core machi
 
 ## Layout
 
-A first cut of the quantizer core nsq (Cf1, Cf2, Cf3, the CDAC, CINT, CRES, their switches and the comparator) is drawn by
-layout/nsq.py: 240 unit MIMs in one common-centroid array inside a ring of dummies, top plates on TopMetal1,
-bottom-plate lines on Metal3 under a grounded Metal4 shield, and the comparator pairs interdigitated with
-dummies at both ends (129,110 um2). In hand runs it has no DRC error in the kit's KLayout deck and matches the
-schematic without its estimated wire loads in LVS, and nsq_step on the extracted core makes no wrong decision at
-tt, ss_hot and ff_hot and one at ss_cold. The modulator decks still simulate the schematic with estimated wire
-loads, and signoff/nsq.toml does not run in CI yet (signoff/pending, layout-nsq).
+The quantizer core nsq (Cf1, Cf2, Cf3, the CDAC, CINT, CRES, their switches and the comparator) is drawn by
+layout/nsq.py into build/layout/nsq.gds: unit MIMs in a ring of dummies, each side's rows in one block that is
+common-centroid within itself, top plates on TopMetal1, bottom-plate lines on Metal3 under a grounded Metal4
+shield, and the comparator pairs interdigitated with dummies at both ends (139,400 um2). `signoff run
+signoff/nsq.toml` checks it in CI: no DRC error in the kit's KLayout deck, an LVS match (347 devices, 40 ports),
+and nsq_step on the extracted core (capacitance only) with no wrong decision at any of the four corners. A
+planted slip in the script (two CDAC bit lines swapped, tests/faults/cdac_lines_swapped.patch) fails LVS.
+Every modulator deck simulates the extracted core. Extraction gives the top plates 88.9 fF (TOPP) and 87.0 fF
+(TOPN) of wiring, 46.6 and 43.6 fF of it to VSSA and 1.9 fF between them, and nsq_step reads an LSB of 15.12 to
+15.35 mV against 16.29 mV for the schematic with estimated wire loads (signoff run of signoff/nsq.toml on
+2026-12-21).
 
 ![nsq layout](doc/nsq_layout.png)
 

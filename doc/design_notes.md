@@ -1,9 +1,11 @@
 # Design notes
 
 Short records of what went wrong or changed while the blocks were designed, with the cause and the fix. The
-newest note is at the end of its section. Every figure here comes from ngspice on the schematic netlists with
-estimated wire loads (no layout is drawn yet), from `signoff sim` of the bench named beside it, from a
-scratch copy of a modulator deck where the note says so, or from the CI rehearsal of 2026-12-21.
+newest note is at the end of its section. Every figure here comes from ngspice, from `signoff sim` of the
+bench named beside it, from a scratch copy of a modulator deck where the note says so, or from a CI
+rehearsal of 2026-12-21. Figures taken before the quantizer core was drawn come from the schematic netlists
+with estimated wire loads; the Layout notes and the notes that name the extracted core come from nsq
+extracted from layout/nsq.py (capacitance only).
 
 ## Plan changes
 
@@ -57,6 +59,33 @@ near 0.1 ns from tick 0 to tick 9, where the SAR's top plates, bottom-plate driv
 the MIM models (a 55 mOhm series resistor each) ring from step to step by about 0.5 mV under the trapezoidal
 rule, while the integrating phase after its first tick takes 5 points a half tick.
 
+**Where the time points of a sample go.** A record of the speed bench with its time vector saved (scratch
+copy, tt, schematic) puts 5 time points in each of the 13 half ticks in which the logic changes no output
+(the clock edge, its end, then steps of 2, 4 and 8 ns) and 18 to 35 in each of the other 19. In those, 8
+points fall in the first 1.24 ns after the clock edge, where the logic's input event, its output events 100
+ps later and the ends of the bridges' 200 ps ramps are breakpoints that each cut the step to a tenth, and
+the rest grow from about 50 ps under the truncation error of the drivers' and switches' transients, slowest
+in the four strobe half ticks. The MIM models' 55 mOhm series resistors do not set the step: the same bench
+with the bare MIM cores (a diagnostic copy, not a design) took 556 points and 2,451 iterations a sample
+against 557 and 2,449.
+
+**Trials against the 8 s budget.** Each on a copy of the speed bench at tt, counted in accepted points,
+Newton iterations and PSP instances a sample, whose product sets the time (the seconds of these runs were
+taken with other simulations on the machine). Baseline 557, 2,449, 399.
+- xtrtol 3 gave 654 and 3,080; xtrtol 14 stopped on 'timestep too small' at 7.6 us.
+- Complements from the bridges, without kit inverters, on the lightly loaded lines (BIT3 to BIT0, HALF, NSS,
+  NSM, NSR): 579, 2,544, 367, 4.5% less time.
+- The same with xmu 0.4 and abstol 1e-10: 546, 2,388, 367, 10% less.
+- reltol 2e-3 alone: 499, 2,197, 10% less; with the two above 490, 2,166, 19% less; and with xtrtol 10 as
+  well 458, 2,078, 22% less. A whole mod_dc record at tt with reltol 2e-3, xmu 0.4, abstol 1e-10 and the
+  bridge complements stopped on 'timestep too small' at 15.51 us, at the second comparator strobe of a
+  sample. The latch needs the step control that reltol 1e-3 and xtrtol 7 give it.
+- With nsq extracted from layout/nsq.py (capacitance only) the bench takes 599 points, 2,556 iterations and
+  401 PSP instances, 5% more time than the schematic; with the bridge complements, xmu 0.4, abstol 1e-10 and
+  vntol 100 uV on top, 620, 2,483 and 369, 11% less than that.
+None of these reaches 8 s a sample from the 10.4 s measured alone, so the decks keep the settings that every
+record has completed with, and the budget stays open.
+
 **'Timestep too small' in the modulator runs.** With gear the long runs stopped at 20 to 40 us at ss_hot
 and ff_hot, always 1 or 7 ns after a clock edge, inside a comparator reset or regeneration. Slower bridge
 edges alone or input hysteresis alone did not cure it with gear. Trap with 200 ps bridge edges, and trap with
@@ -104,6 +133,16 @@ and 218 ns at ss_cold, noise at 100 C to 18.5 to 19.0 uVrms (less folded ota1 wh
 and powerdown_current to 0.774 uA at ff_hot (junction leakage of the wider switches on CMREF), all by signoff
 sim. With every CMFB capacitor starting at 0 V (wake_discharged, ff_hot) the forcing recharges them within about
 0.1 us and wake-up reads the same 6.02 us.
+
+**The quantizer in the noise estimate.** The noise bench now reads the extracted quantizer's top-plate,
+CDAC, CINT and CRES capacitances in the same run and adds their kT/C, shaped by NTF1 and referred to the
+input through Ctop/Cdac: 0.25 to 0.28 uVrms at 100 C, which moves in_uvrms by 0.002 to 0.003 uVrms (18.518 at
+tt, 18.979 at ss_hot and ss_cold, 18.590 at ff_hot, signoff sim). The first CDAC read-out took the current
+drawn from the driven VREFP source and got 1,069.5 fF at tt, because that current also charges every CDAC
+bottom plate's capacitance to substrate and the switch junctions; the top-plate term would have come out about
+36 times too low. The current into the held top plate gives the coupling alone, 176.9 fF against 171 fF drawn.
+Extraction also puts CINT at 335 fF and CRES at 960 fF at tt against 256 and 768 fF drawn, so rho is 0.734
+and a 0.259 there, below the plan's 0.76 to 0.80, and these are the values the model must take.
 
 ## Quantizer
 
@@ -230,7 +269,12 @@ nsq_step no wrong decision, and the pd bench 0.14 to 0.84 uA (the highest at ff,
 The thinnest margins are the comparator's: 10 uV decides 3.1 ns before the strobe ends at ss, 100 C and 1.08 V
 with bcs passives, and 2.7 ns at the locked ss_hot corner (cmp bench, signoff sim), where the loads behind the
 latch added about 1 ns. The bootstrap puts 1.54 V across a device at ff, 100 C, 1.32 V with wcs passives. The
-logic's ctrl_cosim bench does not run there, because its deck takes no {vdd} from a corner.
+logic's ctrl_cosim bench first could not run there, because its deck took no {vdd} from a corner. Its comparator
+stand-in now swings to VDDA, as the comparator's output latch does, and at all four crossings it read no unknown
+output, 16 ticks between VALID edges, A and B of a unit never high together and no error in the safe states. Its
+break-before-make dead time, counted from zero gate drive with no credit for the threshold, is -6 to -5 ps at a
+1.08 V logic supply (as at the locked ss corners) and 23 ps at 1.32 V, so the switches' thresholds carry the real
+dead time.
 
 ## Input sampling
 
@@ -297,3 +341,27 @@ The bridges of the selects now turn a switch off in 100 ps and on in 400 ps, whi
 time points) had not finished after 10 minutes at tt. A zero-volt PWL grid with a corner every 20 ps along
 each CLK16 edge keeps the steps there under 11 ps in 3 minutes. The PWL repeat dropped the first corners of
 each period when they sat on the period boundary, so the grid sits mid-period.
+
+**Two records in one ngspice process.** The wake_codes comparison first ran the never-powered-down modulator as
+a second copy in the same deck, then as a second transient after `alterparam` and `reset`. Both times the
+second d_cosim found Icarus with no ports and the run stopped, because Icarus through d_cosim serves one
+instance a process. wake_codes is now a command bench that runs its two decks as two ngspice processes on the
+corner's header and netlist.
+
+## Layout
+
+**Top-plate parasitics.** In the first drawing of nsq, extraction gave 72.7 fF from TOPP to VSSA and 38.7 fF
+from TOPP to TOPN, and nsq_step at ss_cold read an LSB of 13.35 mV against the schematic's 16.29 mV, with one
+wrong decision. P and N rows alternated (13 boundaries), the two top plates ran in paired 272 um channel
+tracks, the switches were spread along the whole device row, and the spines dropped at their middle. Each
+side now sits in one common-centroid block with its switches on its own side of the array, and TOPP and TOPN
+share one split track nearest the devices: 46.6 fF to VSSA, 1.9 fF between them, an LSB of 15.35 mV and no
+wrong decision at any corner (signoff run of signoff/nsq.toml).
+
+**Guards do not fix long tracks.** Moving the exit columns' VSSA guards from 0.4 to 1.6 um cut only about 3 fF
+from each top plate. The channel tracks and the device columns carried most of the load, so the gain came
+from shortening them.
+
+**Shield sliver.** Dropping the spines 1.5 um under the lowest row left a 50 nm Metal4 sliver between the
+shield opening and the band's edge, which failed M4.a. At 1.6 um the opening reaches past the edge and DRC is
+clean.
