@@ -49,7 +49,7 @@ that will carry the check, and that part stands in signoff/pending.
      - A reset across Ci drags the OTA inputs to VCM and cuts the PMOS pair off for about 8 samples
      - breaks wakeup at ss_cold
      - Reset shorts OUTP to OUTN and holds the inputs on VCMI
-     - ``wake`` logs both OTA input common modes and ota1's tail Vsd once a sample (``wake_samples.csv`` in its run folder, with ``ota1_tail_vsd_min_v`` printed). ``wake_codes`` compares the first 16 codes after VALID with the next 16 of the same record (0.500 against 0.508 FS at ss_cold by ``signoff sim``). Not built yet: the comparison with a run that never powered down (signoff/pending, wake-codes)
+     - ``wake`` logs both OTA input common modes and ota1's tail Vsd once a sample (``wake_samples.csv`` in its run folder, with ``ota1_tail_vsd_min_v`` printed). ``wake_codes`` runs the woken modulator and one that never powered down (``wake_steady.sp``) as two processes and compares the first 16 codes after VALID with 16 settled codes of the other run: mean shift 0% FS at ss_cold and ff_hot and 0.83% FS (one code in 16) at tt, where the steady run's own 16-code windows span 0.492 to 0.508 FS; ota1's input common mode and tail Vsd come within 1 mV of the steady run by the ninth sample at ss_cold (``signoff sim``; no row judges it, so CI does not run it)
    * - R8
      - PD stops the clock, so a synchronous reset never acts and a unit can sit on both references
      - breaks powerdown_current and logic_reset
@@ -64,7 +64,7 @@ that will carry the check, and that part stands in signoff/pending.
      - Far overload stresses the bootstrap devices and can pull INN below ground
      - minor
      - Absolute maximum input current in the datasheet
-     - ``bootsw`` bench prints the largest device voltage at ff_hot. Not built yet: the overload bench
+     - ``bootsw`` bench prints the largest device voltage at ff_hot. ``overload`` at ff_hot (1.5, 2 and 3 FS for 12 samples each, then -1 dBFS) prints the worst bootstrap device voltage (1.54 V at -1 dBFS, 1.76 V at 3 FS), the lowest INN (below ground from 1.5 FS, -0.35 V at 3 FS) and the samples to recover: the transistor loop did not recover within 36 samples after any of them and swings between codes 0 and 15, where the ideal loop recovers (``doc/design_notes.md``, No recovery from overload; signoff sim, no row, so CI does not run it). Open in signoff/pending (overload)
    * - R11
      - Full-modulator samples could cost 15 to 30 s each and push CI past its time
      - breaks agreement and CI
@@ -99,12 +99,12 @@ that will carry the check, and that part stands in signoff/pending.
      - wake judged each common mode at every time point, so the switching ripple inside a sample counted as unsettled
      - makes the wakeup figure untrue
      - Each common mode is read once a sample at tick 15.9, and settled is the mean of the last 16 readings
-     - ``tests/test_wake.py``: an exponential with 20 mV spikes at the phase edges gives tau ln(60) within one sample, in both directions and with the slowest of two winning in either order. Not built yet: the 20-sample ff_hot run comparing ticks 0.9 and 15.9 (signoff/pending, wake-cmc-leak)
+     - ``tests/test_wake.py``: an exponential with 20 mV spikes at the phase edges gives tau ln(60) within one sample, in both directions and with the slowest of two winning in either order. ``wake_cmc_leak``, 20 samples at ff_hot, reads the common modes at ticks 0.9 and 15.9 of each settled sample: 13.3 mV apart in y2 and 1.66 mV in ota1's CMFB control node against 1 mV, and the same 13.23 and 1.69 mV with both power-down clamps removed in a scratch copy, so the steps are the switching inside a sample; the clamp's own 0.35 nA at ff_hot moves them by at most 0.24 mV. The check as worded does not separate the two, so it stays in signoff/pending (wake-cmc-leak) with these figures
    * - R18
      - The quantizer coefficients came from benches that drive y1, y2 and both pairs from sources through 1 kOhm, which restores the gate charge
      - model inputs not this circuit's
      - The model takes k, g, rho and a as measured in the loop
-     - Not built yet: ``nsq_step`` with CRES floating and y1, y2 driven by the OTAs, with the model (signoff/pending, model)
+     - ``nsq_loop`` runs the whole modulator and prints k a1, k a2 and k a0 fitted from the top plate, the bounds on g that the loop's own decisions allow, and rho and a: 1.510, 1.503, 0.746, g 3.45 to 4.47, rho 0.776 and a 0.238 at tt, with g 3.53 to 3.85 at ss_cold and 3.42 to 3.74 at ff_hot against the cmp bench's pair ratio of 4.12 to 4.17 (signoff sim; no row, so CI does not run it). Not built yet: the model that takes them (signoff/pending, model)
    * - R19
      - Claims beyond what was run in the review table, the README and the comments
      - makes figures untrue

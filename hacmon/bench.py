@@ -1,5 +1,6 @@
 """Run-folder access for the benches' post-processing scripts."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -24,6 +25,9 @@ def parameter(name):
 
 
 def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise DataError(f"{name} is not a number")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -4,13 +4,15 @@ import math
 
 import numpy as np
 
+from hacmon.spicedata import DataError
+
 LEVELS = 16
 BITS = 4
 GAIN = 3.0
 SUM_WEIGHTS = {"y1": 0.5, "y2": 0.5, "u": 0.25}
 
 
-class MeasurementError(ValueError):
+class MeasurementError(DataError):
     pass
 
 
@@ -77,8 +79,10 @@ def conversions(record, guard=1e-9):
         inputs = {name: difference(f"{name}p", f"{name}n", rises[0]) / full_scale for name in SUM_WEIGHTS}
         result.append({
             "x": sum(SUM_WEIGHTS[name] * inputs[name] for name in SUM_WEIGHTS),
+            "first_strobe": float(rises[0]),
             "trial_codes": [code(t - guard) for t in rises],
             "trial_tops": [difference("topp", "topn", t - guard) for t in rises],
+            "trial_res": [difference("resp", "resn", t - guard) for t in rises],
             "decisions": [int(at("cmp", t - guard) > level) for t in falls],
             "code": code(shares[n] - guard),
             "half": int(at("half", shares[n] - guard) > level),
@@ -180,8 +184,101 @@ def figures(conversion_list):
     }
 
 
-def print_figures(values):
-    for name, value in values.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
+def whole_conversions(record, start="ffs"):
+    """The record cut to whole conversions, from the first to the last rise of `start`."""
+    if "time" not in record or start not in record:
+        raise MeasurementError(f"record lacks time or {start}")
+    edges = crossings(record["time"], record[start], logic_level(record[start]), rising=True)
+    if len(edges) < 2:
+        raise MeasurementError(f"{len(edges)} rises of {start}, need two to bound a conversion")
+    # the point before the first rise stays, so the cut record still shows that edge
+    first = max(int(np.searchsorted(record["time"], edges[0])) - 1, 0)
+    last = int(np.searchsorted(record["time"], edges[-1]))
+    return {name: values[first:last] for name, values in record.items()}
+
+
+def loop_inputs(record, conversion_list, sample="toprst", start="ffs", guard=1e-9):
+    """y1, y2 and u of each conversion, in full-scale units, as held and as sampled.
+
+    Held is just before `start` rises, at the end of the integrators' window. Sampled is just before
+    `sample` falls, when the top plate takes its charge.
+    """
+    missing = [name for name in ("time", sample, start, "vrefp", "vrefn") + tuple(
+        f"{name}{side}" for name in SUM_WEIGHTS for side in "pn") if name not in record]
+    if missing:
+        raise MeasurementError(f"record lacks {', '.join(missing)}")
+    time = record["time"]
+    starts = crossings(time, record[start], logic_level(record[start]), rising=True)
+    samples = crossings(time, record[sample], logic_level(record[sample]), rising=False)
+
+    def difference(positive, negative, moment):
+        return float(np.interp(moment, time, record[positive]) - np.interp(moment, time, record[negative]))
+
+    def read(moment):
+        full_scale = difference("vrefp", "vrefn", moment)
+        return {name: difference(f"{name}p", f"{name}n", moment) / full_scale for name in SUM_WEIGHTS}
+
+    result = []
+    for n, c in enumerate(conversion_list):
+        taken = samples[samples < c["first_strobe"]]
+        if len(taken) == 0:
+            raise MeasurementError(f"conversion {n}: no {sample} edge before its first strobe")
+        begun = starts[starts < taken[-1]]
+        if len(begun) == 0 or c["first_strobe"] - begun[-1] > 4 * (c["first_strobe"] - taken[-1]):
+            raise MeasurementError(f"conversion {n}: no {start} edge shortly before its sampling edge")
+        result.append({"held": read(begun[-1] - guard), "sampled": read(taken[-1] - guard)})
+    return result
+
+
+def path_gains(inputs, tops, lsb):
+    """k times each sum weight, from a least-squares fit of the first trial's top plate to y1, y2 and u.
+
+    `inputs` holds one {name: value} a conversion. Returns the gains by name and the fit's rms
+    residual in CDAC steps.
+    """
+    names = list(SUM_WEIGHTS)
+    if len(inputs) != len(tops):
+        raise MeasurementError(f"{len(inputs)} input sets against {len(tops)} top-plate values")
+    if len(inputs) < len(names) + 2:
+        raise MeasurementError(f"{len(inputs)} conversions are too few to fit {len(names)} paths")
+    matrix = np.column_stack([[values[name] for values in inputs] for name in names] + [np.ones(len(inputs))])
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasurementError("y1, y2 and u do not vary independently in the record")
+    tops = np.asarray(tops, dtype=float)
+    solution, *_ = np.linalg.lstsq(matrix, tops, rcond=None)
+    residual = tops - matrix @ solution
+    gains = {name: quantizer_gain(solution[index], lsb) for index, name in enumerate(names)}
+    return gains, float(np.sqrt(np.mean(residual ** 2)) / abs(lsb))
+
+
+def pair_ratio_bounds(conversion_list):
+    """The ratio g of the CRES pair to the top-plate pair that the loop's own decisions allow.
+
+    CMP is high when (topn - topp) + g (resn - resp) > 0, because both pairs are crossed. Each strobe
+    bounds g from one side; the interval kept is the one that the fewest strobes contradict.
+    Returns its low and high ends and the number of contradicting strobes.
+    """
+    tops, residues, signs = [], [], []
+    for c in conversion_list:
+        tops += c["trial_tops"]
+        residues += c["trial_res"]
+        signs += [-1.0 if d else 1.0 for d in c["decisions"]]
+    tops, residues, signs = np.array(tops), np.array(residues), np.array(signs)
+    if len(tops) == 0:
+        raise MeasurementError("no strobe to bound the pair ratio")
+    usable = residues != 0
+    limits = -tops[usable] / residues[usable]
+    if len(limits) == 0:
+        raise MeasurementError("CRES held no residue at any strobe")
+
+    def misfits(g):
+        return int(np.count_nonzero(signs * (tops + g * residues) <= 0))
+
+    edges = np.unique(limits)
+    candidates = np.concatenate([[edges[0] - 1.0], 0.5 * (edges[:-1] + edges[1:]), [edges[-1] + 1.0]])
+    counts = np.array([misfits(g) for g in candidates])
+    best = int(np.argmin(counts))
+    low = edges[best - 1] if best > 0 else -math.inf
+    high = edges[best] if best < len(edges) else math.inf
+    return float(low), float(high), int(counts[best])
+

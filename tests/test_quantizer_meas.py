@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from hacmon import bench
 from hacmon.quantizer_meas import (MeasurementError, conversions, crossings, decision_errors, figures,
-                                   merge_ratio, print_figures, quantizer_gain, residue_errors, share_ratio)
+                                   merge_ratio, quantizer_gain, residue_errors, share_ratio)
+from hacmon.spicedata import DataError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -189,8 +191,8 @@ def test_no_conversion_fails():
 
 
 def test_not_a_number_is_not_printed(capsys):
-    with pytest.raises(MeasurementError):
-        print_figures({"k_meas": math.nan})
+    with pytest.raises(DataError):
+        bench.report({"k_meas": 2.97, "rho_meas": math.nan})
     assert capsys.readouterr().out == ""
 
 
@@ -211,5 +213,5 @@ def test_post_fails_on_a_garbled_record(tmp_path):
     (tmp_path / "nsq_step.txt").write_text((CASES / "nsq_step_garbled.txt").read_text())
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "nsq_step:" in result.stderr
+    assert "unreadable data" in result.stderr
     assert "k_meas" not in result.stdout

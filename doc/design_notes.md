@@ -276,6 +276,15 @@ break-before-make dead time, counted from zero gate drive with no credit for the
 1.08 V logic supply (as at the locked ss corners) and 23 ps at 1.32 V, so the switches' thresholds carry the real
 dead time.
 
+**Coefficients in the loop.** nsq_loop runs the whole modulator on a 0.7 FS sine at 31.25 kHz and fits the
+first trial's top plate over 65 conversions (samples 8 to 72): k a1 1.510, k a2 1.503 and k a0 0.746 at tt
+with a fit of 0.003 LSB rms, 1.443, 1.470 and 0.735 at ss_cold, 1.493, 1.482 and 0.747 at ff_hot, against the
+plan's 1.5, 1.5 and 0.75 (signoff sim, nsq as its schematic without wire loads). The loop's own decisions bound g to 3.45 to 4.47 at
+tt, 3.53 to 3.85 at ss_cold and 3.42 to 3.74 at ff_hot, with no decision outside its bound, where the cmp
+bench gives a pair ratio of 4.12 to 4.17, and rho and a read 0.771 to 0.782 and 0.237 to 0.240. Reading u
+at the first strobe first gave k a2 1.88 and k a0 0.66 at tt, because the units' kick has not settled at the
+pins then (INN swings about 0.24 V below its level); u is read as the top plate samples it, when TOPRST opens.
+
 ## Input sampling
 
 **Bottom-plate sampling and the bootstrap discharge.** Opening the unit top plates half a tick early (SMPT)
@@ -294,6 +303,22 @@ xbot waited, and at 2u the largest device voltage is 1.48 V at tt and 1.53 V at 
 **Power-down leakage of the sequenced discharge.** The NOR that releases xbot sits with its output high
 in power-down, and its two NMOS devices leak. The two bootstraps draw 17.5 nA at ff_hot in power-down,
 against 9.5 nA before.
+
+**No recovery from overload.** The overload bench at ff_hot holds -1 dBFS DC, with 12-sample overloads at
+1.5, 2 and 3 FS and 36 samples after each (signoff sim, nsq as its schematic without wire loads; its post run by hand on that record).
+After each overload the transistor loop does not come back within 36 samples: 14 to 16 of the last 16 codes
+are 15. A -1 dBFS DC is at the edge of the k = 3 loop even ideally (the ideal loop's 16-code means wander by
+-6 to +3.5% FS there), so a hand run returned to 0.5 FS instead: the ideal loop, integrators clipped at
+0.8 FS, recovers in 11 samples and never reaches code 0 or 15, while the transistor loop swings between
+codes 0 and 15 for all 28 samples after 2 and 3 FS. A state driven outside its linear range that the ideal
+loop lacks is the suspect (ota2's output swing, or CRES charged by the huge residue); the cure a designer
+would expect, a detector of repeated end codes that resets the integrators as the wake-up window does, is
+not built, and overload stays in signoff/pending.
+
+**Input and bootstrap stress under overload.** INN goes below ground already at 1.5 FS (-0.044 V), because
+the units' kick adds to the DC drop, and reaches -0.35 V at 3 FS, where the differential input reaches only
+2.85 FS and INP 1.58 V, above VDDA. The bootstrap's worst device voltage is 1.54 V at -1 dBFS (xxpd,
+gate-source, with vbb about 0.22 V below ground), 1.58 V at 1.5 FS and 1.76 V at 3 FS (xprot, drain-source).
 
 ## Logic
 
