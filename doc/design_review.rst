@@ -84,7 +84,7 @@ that will carry the check, and that part stands in signoff/pending.
      - A modulator sample cost 16.3 s of one ngspice thread, about 400 CPU-minutes for the rows' 1,500 samples against CI's 120 minutes on a machine that may have 2 cores
      - breaks CI
      - Unit selects straight from the logic's bridges (150 PSP instances fewer), an XSPICE square clock whose corners do not cut the step, 100 ps from a logic input event to its outputs, the wake record cut to 16 samples past its limit (``doc/design_notes.md``, Simulation time per sample)
-     - ``make speed`` prints seconds, time points and Newton iterations a sample and the PSP instance count; ``make sim`` prints the same for the half-scale record; ``.ci/run`` prints the CPU minutes of the whole run; ``mod_sine`` is back in ``signoff/hacmon.toml``. Still open: the records that now finish cost 10.4 s a sample in ``make speed`` against the budget of 8 s (``doc/design_notes.md``, Cost of the runs that finish)
+     - ``make speed`` prints seconds, time points and Newton iterations a sample and the PSP instance count; ``make sim`` prints the same for the half-scale record; ``.ci/run`` prints the CPU minutes of the whole run; ``mod_sine`` is back in ``signoff/hacmon.toml``. Still open (signoff/pending, budget): with nsq extracted, ``make speed`` gives 9.54 s a sample (599 points, 2,556 iterations, 401 PSP instances) against 8 s, and the CI rehearsal took 307.3 CPU minutes against 240 (``doc/design_notes.md``, Where the time points of a sample go, Trials against the 8 s budget)
    * - R15
      - ``make sim`` stopped at 65.34 us with 'timestep too small' at tt, and mod_dc and wake stopped the same way at ss_hot and ss_cold: the slow latch let both outputs fall through the buffers' threshold, and the NOR latch was set and reset at once
      - breaks halfscale and wakeup
@@ -114,7 +114,7 @@ that will carry the check, and that part stands in signoff/pending.
      - main_tt gave 64.87 dB where the same measurement of ideal codes gives at least 75 dB
      - hides a fault
      - ``mod_sine`` runs the ideal loop on its own input samples through the same measurement
-     - ``mod_sine`` prints ``ideal_sinad_db`` beside ``sinad_db``
+     - ``mod_sine`` prints ``ideal_sinad_db`` beside ``sinad_db``: 79.93 against 85.47 dB in the CI rehearsal with nsq extracted; the ideal loop with the coefficients ``nsq_loop`` measured gives 79.84 dB on the same input (``doc/design_notes.md``, main_tt against the ideal loop)
    * - R21
      - The comparator latch was slowed to 10.5 ns (17 ns at ss_hot), and with a small input its outputs' common mode fell through the next stage's threshold before it regenerated
      - breaks halfscale, costs margin
@@ -124,9 +124,9 @@ that will carry the check, and that part stands in signoff/pending.
      - The logic's input bridges emitted X between 0.4 and 0.6 of vddd, and Verilog counted the X as clock edges
      - silent corruption of every modulator row
      - One threshold at vddd/2 on every input bridge
-     - ``ctrl_cosim`` holds CMP at mid-rail across four SAR edges with a grid of 20 ps steps on every clock edge and prints ``unknown_values`` (0) and ``valid_ticks_min`` and ``valid_ticks_max`` (16) at tt and ff_hot by ``signoff sim``; no row judges it, so CI does not run it
+     - ``ctrl_cosim`` holds CMP at mid-rail across four SAR edges with a grid of 20 ps steps on every clock edge and prints ``unknown_values`` (0) and ``valid_ticks_min`` and ``valid_ticks_max`` (16) at tt and ff_hot, and the same at ss_hot and at the four crossed corners with its comparator stand-in on VDDA, by ``signoff sim``; no row judges it, so CI does not run it
    * - R23
      - mod_dc drove a fixed 15 uA, so the modulator saw 0.448 FS at ff_hot
      - minor
      - A copy of the sense pair at the bench's corner sets the replica current in the same run
-     - ``mod_dc`` prints ``input_fs`` at every corner whose record completes (0.4993 at ff_hot in the CI rehearsal)
+     - ``mod_dc`` prints ``input_fs`` at every corner: 0.4983 to 0.4986 FS in the CI rehearsal with nsq extracted, the mean over each sample, which includes the units' pull on the pins as they start sampling (``doc/design_notes.md``, Half-scale error with the extracted core)

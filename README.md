@@ -34,49 +34,51 @@ loop is built with a quantizer gain of 3 rather than 4, which keeps a 20% drift 
 ## Results
 
 Figures from the whole `signoff run` of a CI rehearsal on a clean clone on 2026-12-21 (`bash .ci/run` with an
-empty HOME and the shared folder beside the clone, eight cores shared with other simulations), schematic
-netlists with estimated wire loads, nominal matching. It ended SIGNOFF OPEN with both planted faults caught.
-The drawn quantizer core is not in the modulator runs yet, and the model rows have no model behind them yet.
+empty HOME and the shared folder beside the clone, eight cores, commit 142e825). Every block is simulated from
+its schematic except the quantizer core nsq, which every deck simulates extracted from its layout
+(capacitance only); nominal matching. signoff/hacmon.toml ended SIGNOFF OPEN and signoff/nsq.toml SIGNOFF PASS,
+with all three planted faults caught. The model rows have no model behind them yet.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_hot | Worst margin | From |
 | --- | --- | --- | --- | --- | --- | --- |
-| halfscale (<= 0.5% FS) | 0.066 | 0.076 | 0.031 | 0.049 | 0.42% FS at ss_hot | schematic, mod_dc |
-| main_tt (>= 65 dB) | 85.6 (ideal loop 89.1) | | | | 20.6 dB | schematic, mod_sine |
+| halfscale (<= 0.5% FS) | 0.152 | 0.383 | 0.272 | 0.139 | 0.117% FS at ss_hot | transistors, nsq extracted, mod_dc |
+| main_tt (>= 65 dB) | 79.9 (ideal loop 85.5) | | | | 14.9 dB | transistors, nsq extracted, mod_sine |
 | int1_settle (<= 400 ns) | 158 | 215 | 218 | 169 | 182 ns at ss_cold | schematic, int1_settle |
 | int1_pm (>= 60 deg) | 93.5 | 95.2 | 101.1 | 87.1 | 27.1 deg at ff_hot | schematic, int1_loop |
 | int2_pm (>= 60 deg) | 89.4 | 94.0 | 108.3 | 85.8 | 25.8 deg at ff_hot | schematic, int2_loop |
-| noise at 100 C (<= 25 uVrms, stretch 15) | 18.5 | 19.0 | 19.0 | 18.6 | 6.0 uVrms at ss_hot | estimate from .noise plus kT/C, schematic |
-| supply_current (<= 200 uA) | 103.0 | | | | 97 uA | schematic, idd |
-| powerdown_current (<= 1 uA) | | | | 0.77 | 0.23 uA | schematic, pd |
-| wakeup (<= 10 us) | 6.02 | 7.00 | 7.00 | 6.02 | 3.0 us at ss_hot and ss_cold | schematic, wake |
+| noise at 100 C (<= 25 uVrms, stretch 15) | 18.52 | 18.98 | 18.98 | 18.59 | 6.0 uVrms at ss_hot | estimate from .noise plus kT/C, schematic with nsq extracted |
+| supply_current (<= 200 uA) | 107.1 | | | | 92.9 uA | transistors, nsq extracted, idd |
+| powerdown_current (<= 1 uA) | | | | 0.81 | 0.19 uA | transistors, nsq extracted, pd |
+| wakeup (<= 10 us) | 6.02 | 7.00 | 7.00 | 6.02 | 3.0 us at ss_hot and ss_cold | transistors, nsq extracted, wake |
+| nsq_decisions (0, signoff/nsq.toml) | 0 | 0 | 0 | 0 | | extracted nsq, nsq_step |
 | logic_bench, logic_reset (0) | 0, 0 | | | | | RTL in Icarus |
 | sndr, sndr_mismatch, agreement, flow rows | not built | | | | | |
 
-The mod_dc inputs read 0.4993 FS (tt), 0.4992 (ss_hot), 0.4993 (ss_cold) and 0.4994 (ff_hot), with y2
-averaging 0.087 to 0.093 FS. Every modulator record ran to its end. The stretch noise row (15 uVrms) is missed.
-The wakeup figure moves in whole samples of 0.977 us.
+The mod_dc inputs read 0.4985 FS (tt), 0.4983 (ss_hot), 0.4983 (ss_cold) and 0.4986 (ff_hot), the mean over
+each sample, which includes the 17 mV the units pull from the pins when they start sampling; y2 averages
+0.107 to 0.127 FS. Every modulator record ran to its end. The stretch noise row (15 uVrms) is missed; the
+extracted quantizer adds 0.25 to 0.28 uVrms of its own, 0.003 uVrms to the total. The wakeup figure moves in
+whole samples of 0.977 us.
 
-The bench bias reference branch reads 5.01 uA with PD low, the known answer of the pd bench.
+The fixed-seed mismatch rows (8 seeds at tt, the model's inputs, no limit) read a comparator offset sigma of
+5.74 mV at the 1x input and 1.43 mV at the 4x pair, a DAC unit sigma of 0.106%, ota1's offset sigma 0.31 mV,
+and Cf1, Cf2 and Cf3 over the CDAC of 1.524, 1.519 and 0.820 with the extracted core's wiring (sigma 0.0009 to
+0.0019).
 
 signoff runs only the benches that a row judges, so cmp, cmp_float, held, bootsw, ctrl_cosim, ota1_cm,
-nsq_step, wake_discharged, wake_codes and the mismatch benches did not run in the rehearsal. Their figures in
-doc/design_notes.md and doc/design_review.rst come from `signoff sim` runs of each bench on the schematic.
+nsq_loop, overload, wake_discharged, wake_codes and wake_cmc_leak did not run in the rehearsal. Their figures
+in doc/design_notes.md and doc/design_review.rst come from `signoff sim` runs of each bench. The overload
+bench shows that the loop does not recover from 1.5 to 3 FS within 36 samples (signoff/pending, overload).
 
 ## Simulation time
 
-`make speed` (eleven samples at tt and a zero input, the first four in power-down and wake-up reset) gave
-10.4 s of one ngspice thread a sample, with 557 accepted time points, 2,460 Newton iterations and 399 PSP
-instances (run alone on 2026-12-21, before the CMFB change of the wake-up fix). That misses the budget of 8 s a
-sample. The same bench took 9.0 s that day before the loads behind the comparator's latch and the tighter
-charge tolerance that let the records run to their end (doc/design_notes.md, Cost of the runs that finish); the
-first netlist took 16.3 s.
-
-The CI rehearsal above took 74 minutes on eight cores and 274.5 CPU minutes, against the budget of 240, with
-other simulations sharing the machine for most of it. Its modulator records took 14 to 15 s a sample (mod_dc
-2,370 to 2,570 s for 167 samples at each corner, mod_sine 4,200 s for 295 samples). The rehearsal before the
-wake-up fix, with the same records, took 70 minutes and 251.9 CPU minutes. At the 10.4 s a sample of a quiet
-machine the run needs about 207 CPU minutes by estimate, which on a 2-core machine is about 105 minutes of CI's
-120.
+`make speed` (eleven samples at tt and a zero input, the first four in power-down and wake-up reset, nsq
+extracted) gave 9.54 s of one ngspice thread a sample, with 599 accepted time points, 2,556 Newton iterations
+and 401 PSP instances (run alone on 2026-12-21 after the rehearsal). That misses the budget of 8 s a sample
+(signoff/pending, budget; the trials are in doc/design_notes.md). The rehearsal above took 72 minutes on eight
+cores and 307.3 CPU minutes against the budget of 240. Its modulator records took 15 to 17 s a sample with
+eight simulations side by side (mod_dc 2,529 to 2,803 s for 167 samples at each corner, mod_sine 4,098 s for
+298 samples), and signoff/nsq.toml took under 3 minutes.
 
 ## Layout
 
@@ -99,12 +101,13 @@ Every modulator deck simulates the extracted core. Extraction gives the top plat
 | Command | What it does |
 | --- | --- |
 | `make sim` | The main job: the whole modulator at tt on the half-scale input (mod_dc), printing the mean-code error, the input and the y1 and y2 means, then the seconds, time points and Newton iterations per sample and the PSP instance count of that run |
-| `make test` | The tests (pytest), then `signoff run signoff/hacmon.toml`, whole |
+| `make test` | The tests (pytest), then `signoff run` of signoff/hacmon.toml and of signoff/nsq.toml, whole |
 | `make speed` | Eleven modulator samples at tt on one ngspice thread at a zero input (the first four in power-down and wake-up reset), printing the same cost figures |
-| `make mismatch` | The fixed-seed mismatch benches (comparator offsets of both pairs, DAC units, ota1's offset, the summing capacitors' ratios), eight samples at tt, printing each figure's mean and sigma |
+| `make mismatch` | The fixed-seed mismatch benches alone (comparator offsets of both pairs, DAC units, ota1's offset, the summing capacitors' ratios), eight samples at tt, printing each figure's mean and sigma; `make test` runs them too |
 | `make main_tt` | The -1 dBFS sine record at tt alone (mod_sine, 32 + 256 samples), which `make test` also runs |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into build/gmid |
 | `make rtl` | The logic for d_cosim, build/rtl/hacmon_ctrl.vvp |
+| `make layout` | The drawn quantizer core, build/layout/nsq.gds (needs gdstk) |
 
 `.ci/run` installs the Python packages, builds from source and runs `make test`, then prints signoff/pending and
 the CPU minutes of everything it started.
@@ -114,7 +117,7 @@ the CPU minutes of everything it started.
 The project needs `signoff`, the sign-off command of this flow, which judges every row of
 signoff/hacmon.limits.toml over the corners in it. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. It also needs
-ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11 with numpy and pytest, and the
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11 with numpy, pytest and gdstk, and the
 ihp-sg13g2 kit under `$PDK_ROOT`.
 
 ## Layout of the tree
@@ -125,7 +128,7 @@ ihp-sg13g2 kit under `$PDK_ROOT`.
 | rtl/ | hacmon_ctrl.sv and its self-checking Icarus testbench |
 | benches/ | ngspice decks, one a bench, with their Python post-processing; modulator.sp and harness.sp hold the test harness that every whole-modulator deck shares |
 | hacmon/ | measurement code (codes, sine fit, settling, loop gain, noise folding, currents, wake-up, held charge, comparator decisions, run cost) and the ideal loop |
-| scripts/ | gm/ID sweep, logic testbench runner, cost of a modulator sample |
+| scripts/ | gm/ID sweep, logic testbench runner, cost of a modulator sample, the generator of nsq_step's sources |
 | tests/ | pytest tests, planted faults (tests/faults), test inputs (tests/cases) |
 | layout/ | the gdstk script that draws the quantizer core nsq into build/layout, and the script of its picture |
 | signoff/ | the sign-off configuration of the macro and of the drawn quantizer core, the locked limits and the list of open items |

@@ -83,8 +83,9 @@ taken with other simulations on the machine). Baseline 557, 2,449, 399.
 - With nsq extracted from layout/nsq.py (capacitance only) the bench takes 599 points, 2,556 iterations and
   401 PSP instances, 5% more time than the schematic; with the bridge complements, xmu 0.4, abstol 1e-10 and
   vntol 100 uV on top, 620, 2,483 and 369, 11% less than that.
-None of these reaches 8 s a sample from the 10.4 s measured alone, so the decks keep the settings that every
-record has completed with, and the budget stays open.
+None of these reaches 8 s a sample: `make speed` on the extracted core, run alone after the CI rehearsal, gives
+9.54 s a sample, and the best of the trials would take it to about 8.5 s. The decks keep the settings that
+every record has completed with, and the budget stays open.
 
 **'Timestep too small' in the modulator runs.** With gear the long runs stopped at 20 to 40 us at ss_hot
 and ff_hot, always 1 or 7 ns after a clock edge, inside a comparator reset or regeneration. Slower bridge
@@ -284,6 +285,23 @@ tt, 3.53 to 3.85 at ss_cold and 3.42 to 3.74 at ff_hot, with no decision outside
 bench gives a pair ratio of 4.12 to 4.17, and rho and a read 0.771 to 0.782 and 0.237 to 0.240. Reading u
 at the first strobe first gave k a2 1.88 and k a0 0.66 at tt, because the units' kick has not settled at the
 pins then (INN swings about 0.24 V below its level); u is read as the top plate samples it, when TOPRST opens.
+
+**main_tt against the ideal loop.** In the CI rehearsal with nsq extracted, mod_sine gave 79.93 dB where the
+ideal loop on the same input samples gives 85.47 dB. The ideal loop with the coefficients that nsq_loop measured
+in the running modulator (k a1 1.51, k a2 1.503, k a0 0.746, g 3.6, rho 0.776, a 0.238) gives 79.84 dB on
+that input (Python on the rehearsal's record, a hand run), so the gap is the loop's own coefficients and not a
+fault of the circuit. The figure of a 256-sample record also moves by several dB with the pattern of the
+quantization noise: the same ideal loop reads 84.4 dB with g = 3.6 alone and 87.5 dB with g = 3.0, and 78.4
+to 85.5 dB with its input taken half a tick to four ticks after VALID.
+
+**Half-scale error with the extracted core.** With nsq extracted, halfscale reads 0.152, 0.383, 0.272 and
+0.139% FS (tt, ss_hot, ss_cold, ff_hot; CI rehearsal) against 0.066, 0.076, 0.031 and 0.049% FS on the
+schematic. The row compares the mean code with the mean voltage at the pins over each sample, and the units
+pull the pins 17 mV down when they start sampling, recovering over about 250 ns, so the mean reads 0.4985 FS
+at tt while the pins have settled at 0.5000 FS long before the units stop tracking; the mean code at tt is
+0.5000 FS. The same window's mean read 0.4993 FS on the schematic. At ss_hot the mean code is 0.5021 FS. A
+128-sample mean of a second-order loop also carries the integrators' states at the window's ends, about
+0.1% FS here.
 
 ## Input sampling
 
