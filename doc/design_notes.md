@@ -57,7 +57,8 @@ xmu 0.25 and 0.1 added 6% and 15%, gear added 30%, bypass and itl4 10 or 20 chan
 units of each 4x pair drawn as one device saved no time. In a record with every node saved, the steps stay
 near 0.1 ns from tick 0 to tick 9, where the SAR's top plates, bottom-plate drivers and the internal nodes of
 the MIM models (a 55 mOhm series resistor each) ring from step to step by about 0.5 mV under the trapezoidal
-rule, while the integrating phase after its first tick takes 5 points a half tick.
+rule, while the integrating phase after its first tick takes 5 points a half tick. The ringing of the MIM
+nodes turned out not to set the step (Where the time points of a sample go).
 
 **Where the time points of a sample go.** A record of the speed bench with its time vector saved (scratch
 copy, tt, schematic) puts 5 time points in each of the 13 half ticks in which the logic changes no output
