@@ -34,6 +34,18 @@ def logic_level(signal):
     return 0.5 * (low + high)
 
 
+def difference(record, positive, negative, moment):
+    """v(positive) - v(negative) of a record at `moment`."""
+    time = record["time"]
+    return float(np.interp(moment, time, record[positive]) - np.interp(moment, time, record[negative]))
+
+
+def sums(record, moment):
+    """y1, y2 and u at `moment`, in full-scale units of the reference pins."""
+    full_scale = difference(record, "vrefp", "vrefn", moment)
+    return {name: difference(record, f"{name}p", f"{name}n", moment) / full_scale for name in SUM_WEIGHTS}
+
+
 def conversions(record, guard=1e-9):
     """Split a record into conversions and read each one just before its phase edges.
 
@@ -52,8 +64,8 @@ def conversions(record, guard=1e-9):
     def at(name, moment):
         return float(np.interp(moment, time, record[name]))
 
-    def difference(positive, negative, moment):
-        return at(positive, moment) - at(negative, moment)
+    def between(positive, negative, moment):
+        return difference(record, positive, negative, moment)
 
     def code(moment):
         return sum(int(at(f"bit{k}", moment) > level) << k for k in range(BITS))
@@ -75,21 +87,20 @@ def conversions(record, guard=1e-9):
         falls = strobe_ends[BITS * n:BITS * (n + 1)]
         if not (rises[-1] < shares[n] < merges[n] < merge_ends[n]) or np.any(falls < rises):
             raise MeasurementError(f"conversion {n}: phases out of order")
-        full_scale = difference("vrefp", "vrefn", rises[0])
-        inputs = {name: difference(f"{name}p", f"{name}n", rises[0]) / full_scale for name in SUM_WEIGHTS}
+        inputs = sums(record, rises[0])
         result.append({
             "x": sum(SUM_WEIGHTS[name] * inputs[name] for name in SUM_WEIGHTS),
             "first_strobe": float(rises[0]),
             "trial_codes": [code(t - guard) for t in rises],
-            "trial_tops": [difference("topp", "topn", t - guard) for t in rises],
-            "trial_res": [difference("resp", "resn", t - guard) for t in rises],
+            "trial_tops": [between("topp", "topn", t - guard) for t in rises],
+            "trial_res": [between("resp", "resn", t - guard) for t in rises],
             "decisions": [int(at("cmp", t - guard) > level) for t in falls],
             "code": code(shares[n] - guard),
             "half": int(at("half", shares[n] - guard) > level),
-            "residue": difference("topp", "topn", shares[n] - guard),
-            "shared": difference("intp", "intn", merges[n] - guard),
-            "res_before": difference("resp", "resn", merges[n] - guard),
-            "res_after": difference("resp", "resn", merge_ends[n] + guard),
+            "residue": between("topp", "topn", shares[n] - guard),
+            "shared": between("intp", "intn", merges[n] - guard),
+            "res_before": between("resp", "resn", merges[n] - guard),
+            "res_after": between("resp", "resn", merge_ends[n] + guard),
         })
     return result
 
@@ -211,13 +222,6 @@ def loop_inputs(record, conversion_list, sample="toprst", start="ffs", guard=1e-
     starts = crossings(time, record[start], logic_level(record[start]), rising=True)
     samples = crossings(time, record[sample], logic_level(record[sample]), rising=False)
 
-    def difference(positive, negative, moment):
-        return float(np.interp(moment, time, record[positive]) - np.interp(moment, time, record[negative]))
-
-    def read(moment):
-        full_scale = difference("vrefp", "vrefn", moment)
-        return {name: difference(f"{name}p", f"{name}n", moment) / full_scale for name in SUM_WEIGHTS}
-
     result = []
     for n, c in enumerate(conversion_list):
         taken = samples[samples < c["first_strobe"]]
@@ -226,7 +230,7 @@ def loop_inputs(record, conversion_list, sample="toprst", start="ffs", guard=1e-
         begun = starts[starts < taken[-1]]
         if len(begun) == 0 or c["first_strobe"] - begun[-1] > 4 * (c["first_strobe"] - taken[-1]):
             raise MeasurementError(f"conversion {n}: no {start} edge shortly before its sampling edge")
-        result.append({"held": read(begun[-1] - guard), "sampled": read(taken[-1] - guard)})
+        result.append({"held": sums(record, begun[-1] - guard), "sampled": sums(record, taken[-1] - guard)})
     return result
 
 
