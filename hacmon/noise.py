@@ -18,6 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
+from hacmon.model import Loop
 from hacmon.spicedata import DataError, read_table
 
 BOLTZMANN = 1.380649e-23
@@ -122,9 +123,10 @@ def rms_uv(power):
 # Quantizer core
 
 SAMPLE_RATE = 1.024e6
-QUANTIZER_GAIN = 3.0
-PAIR_RATIO = 4.0
-COEFFICIENTS = {"a0": 0.25, "a1": 0.5, "a2": 0.5, "c1": 1.0, "c2": 0.5}
+LOOP = Loop()
+QUANTIZER_GAIN = LOOP.k
+PAIR_RATIO = LOOP.g
+COEFFICIENTS = {name: getattr(LOOP, name) for name in ("a0", "a1", "a2", "c1", "c2")}
 
 
 def read_capacitance(path):

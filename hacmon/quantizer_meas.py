@@ -4,12 +4,14 @@ import math
 
 import numpy as np
 
+from hacmon.model import Loop
 from hacmon.spicedata import DataError
 
-LEVELS = 16
+LOOP = Loop()
+LEVELS = LOOP.levels
 BITS = 4
-GAIN = 3.0
-SUM_WEIGHTS = {"y1": 0.5, "y2": 0.5, "u": 0.25}
+GAIN = LOOP.k
+SUM_WEIGHTS = {"y1": LOOP.a1, "y2": LOOP.a2, "u": LOOP.a0}
 
 
 class MeasurementError(DataError):
