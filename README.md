@@ -34,7 +34,8 @@ loop is built with a quantizer gain of 3 rather than 4, which keeps a 20% drift 
 ## Results
 
 Figures from the whole `signoff run` of a CI rehearsal on a clean clone on 2026-12-21 (`bash .ci/run` with an
-empty HOME and the shared folder beside the clone, eight cores, commit 142e825). Every block is simulated from
+empty HOME and the shared folder beside the clone, eight cores, commit 142e825; a second rehearsal of commit 1144696
+gave the same figures in 75 minutes and 309.6 CPU minutes). Every block is simulated from
 its schematic except the quantizer core nsq, which every deck simulates extracted from its layout
 (capacitance only); nominal matching. signoff/hacmon.toml ended SIGNOFF OPEN and signoff/nsq.toml SIGNOFF PASS,
 with all three planted faults caught. The model rows have no model behind them yet.
