@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from hacmon import bench, codes, model
-from hacmon.overload import (cell_devices, check_table, rail_codes, read_stress, recovery, sample_inputs,
-                             worst_stress)
+from hacmon.overload import rail_codes, recovery, sample_inputs
+from hacmon.stress import cell_devices, check_table, read_stress, worst_stress
 from hacmon.spicedata import DataError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
