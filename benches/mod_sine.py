@@ -10,9 +10,6 @@ COUNT = 256
 TONE_HZ = 4000.0
 NAMES = ["code3", "code2", "code1", "code0", "valid", "inp", "inn"]
 
-# The units stop tracking at tick 7.5, one tick after VALID rises.
-SAMPLING_DELAY = 1.0 * bench.TICK
-
 
 def measure():
     data = read_wrdata(bench.run_folder() / "mod_sine.dat", NAMES)
@@ -26,7 +23,7 @@ def measure():
     figures = {"sinad_db": sinad.sinad_db(record, rate, TONE_HZ, 16, SETTLE), "codes": len(found)}
 
     # the ideal loop on the same input samples, through the same measurement
-    instants = edges[:SETTLE + COUNT] + SAMPLING_DELAY
+    instants = edges[:SETTLE + COUNT] + bench.SAMPLING_DELAY
     if instants[-1] > data["time"][-1]:
         raise DataError("the record ends before the last sampling instant")
     u = np.interp(instants, data["time"], data["inp"] - data["inn"]) / bench.FULL_SCALE_V

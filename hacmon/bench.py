@@ -11,6 +11,9 @@ TICK = 1 / 16.384e6
 SAMPLE = 16 * TICK
 FULL_SCALE_V = 0.6
 
+# The units stop tracking at tick 7.5, one tick after VALID rises, and the loop converts the input there.
+SAMPLING_DELAY = 1.0 * TICK
+
 
 def run_folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -47,3 +47,18 @@ def mean_code_error(codes, input_fs, settle, count):
         raise DataError(f"{len(codes)} codes, need {settle + count}")
     kept = level(codes[settle:settle + count])
     return 100.0 * (np.mean(kept) - input_fs)
+
+
+def window_term(y1_fs, settle, count, c1):
+    """The first integrator's change over the window, (y1 at its end - y1 at its start) / (c1 count), in % FS.
+
+    Over the window the loop gives sum(u - v) = (y1[end] - y1[start]) / c1, so this is what a mean code
+    differs from the mean input by with no error in the circuit. y1_fs[n] is read in sample n before
+    that sample's charge is integrated, so the window needs one reading past its last code.
+    """
+    y1_fs = np.asarray(y1_fs, dtype=float)
+    if len(y1_fs) < settle + count + 1:
+        raise DataError(f"{len(y1_fs)} y1 readings, need {settle + count + 1}")
+    if not np.all(np.isfinite(y1_fs[settle:settle + count + 1])):
+        raise DataError("a y1 reading is not a number")
+    return 100.0 * (y1_fs[settle + count] - y1_fs[settle]) / (c1 * count)

@@ -1,4 +1,4 @@
-"""Cost of a whole-modulator run: ngspice's own statistics per simulated sample, and its PSP instances."""
+"""Cost of a whole-modulator run: ngspice's own statistics per simulated sample, its PSP instances and evaluations."""
 
 import re
 from pathlib import Path
@@ -96,7 +96,7 @@ def instance_count(texts, leaves=KIT_MOSFETS):
 
 
 def run_folder_figures(folder, simulated_seconds, statistics_file="rusage.log"):
-    """Per-sample statistics and the PSP instance count of one run folder."""
+    """Per-sample statistics, the PSP instance count and PSP evaluations a sample of one run folder."""
     folder = Path(folder)
     paths = [folder / statistics_file, folder / "run.sp", folder / "run.log"]
     for path in paths:
@@ -107,4 +107,7 @@ def run_folder_figures(folder, simulated_seconds, statistics_file="rusage.log"):
     if (folder / "cells.spice").is_file():
         netlists.append((folder / "cells.spice").read_text())
     figures["psp_instances"] = instance_count(netlists)
+
+    # Seconds move by 40% between machines for the same run, so the budget is kept in evaluations.
+    figures["psp_evaluations"] = figures["iterations"] * figures["psp_instances"]
     return figures

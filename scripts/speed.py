@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Seconds, accepted time points and Newton iterations per modulator sample, and PSP instances."""
+"""Seconds, accepted time points, Newton iterations and PSP evaluations per modulator sample, and PSP instances."""
 
 import sys
 
@@ -20,6 +20,7 @@ def main():
     print(f"points_per_sample = {figures['points']:.0f}")
     print(f"iterations_per_sample = {figures['iterations']:.0f}")
     print(f"psp_instances = {figures['psp_instances']}")
+    print(f"psp_evaluations_per_sample = {figures['psp_evaluations']:.4g}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hacmon import codes
+from hacmon import codes, model
 from hacmon.spicedata import DataError, read_wrdata
 
 TICK = 1 / 16.384e6
@@ -91,3 +91,36 @@ def test_read_wrdata_garbled_fails(tmp_path, text):
 def test_read_wrdata_missing_fails(tmp_path):
     with pytest.raises(DataError):
         read_wrdata(tmp_path / "absent.dat", ["a"])
+
+
+def loop_record(offset_fs, u=0.5, samples=200):
+    """Codes and y1 of the ideal first integrator with an error of offset_fs in what it integrates."""
+    loop = model.Loop()
+    found = model.run(loop, np.full(samples, u))
+    y1 = np.zeros(samples + 1)
+    for n, code in enumerate(found):
+        y1[n + 1] = y1[n] + loop.c1 * (u + offset_fs - codes.level(code))
+    return found, y1, loop.c1
+
+
+@pytest.mark.parametrize("offset_fs", [0.0, 0.002, -0.004])
+def test_window_term_recovers_the_circuit_error(offset_fs):
+    found, y1, c1 = loop_record(offset_fs)
+    error = codes.mean_code_error(found, 0.5, 32, 128)
+    corrected = error + codes.window_term(y1, 32, 128, c1)
+    assert corrected == pytest.approx(100 * offset_fs, abs=1e-9)
+
+
+def test_window_term_sign_and_scale():
+    y1 = np.zeros(161)
+    y1[160] = 0.256
+    assert codes.window_term(y1, 32, 128, 1.0) == pytest.approx(0.2)
+    assert codes.window_term(y1, 32, 128, 0.5) == pytest.approx(0.4)
+    assert codes.window_term(-y1, 32, 128, 1.0) == pytest.approx(-0.2)
+
+
+def test_window_term_needs_the_reading_after_the_window():
+    with pytest.raises(DataError):
+        codes.window_term(np.zeros(160), 32, 128, 1.0)
+    with pytest.raises(DataError):
+        codes.window_term(np.full(161, np.nan), 32, 128, 1.0)

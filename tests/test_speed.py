@@ -78,3 +78,14 @@ def test_deck_without_devices_fails():
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(DataError):
         speed.run_folder_figures(tmp_path, 1e-6)
+
+
+def test_evaluations_are_iterations_times_instances(tmp_path):
+    # 9000 iterations over 10 samples on the 7 devices of DECK
+    (tmp_path / "rusage.log").write_text(STATISTICS)
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "run.log").write_text("")
+    figures = speed.run_folder_figures(tmp_path, 10 * speed.SAMPLE)
+    assert figures["iterations"] == pytest.approx(900)
+    assert figures["psp_instances"] == 7
+    assert figures["psp_evaluations"] == pytest.approx(6300)
