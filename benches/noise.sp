@@ -1,9 +1,11 @@
-noise: summing-node noise of int1 in its integrating phase, and of the sense pair
+noise: charge noise of int1 and int2 in their integrating phase, and of the sense pair under its replica current
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/bias.sp
 .include cells/dac15.sp
 .include cells/ota1.sp
+.include cells/ota2.sp
 .include $ROOT/cells/int1.sp
+.include $ROOT/cells/int2.sp
 .include cells/sense.sp
 .include cells/strongarm.sp
 .include cells/nsq.sp
@@ -100,12 +102,69 @@ rdcn dcn sumn 1e10 noisy=0
 bcmfb cmfb_dc 0 v = v(vbp) + 10 * ((v(y1p) + v(y1n)) / 2 - v(cmref))
 rcmfb cmfb_dc cmc 1e9 noisy=0
 
-* sense pair on VCM
+* charge through int1's integrating switches, over Cs1
+* The top plate's own wiring and junctions (Cpar) carry charge through the switch as the units do,
+* so v(top) is weighted by 1 + Cpar / Cs1. The weight is the DC level of vweight, which the control
+* block sets from the read-outs below once they have run; it has no AC part and adds no noise.
+vweight weight 0 dc 0
+bqint1 qint1 0 v = (1 + v(weight)) * (v(xnet.topp) - v(xnet.topn))
++ - (v(up1) + v(up2) + v(up3) + v(up4) + v(up5) + v(up6) + v(up7) + v(up8) + v(up9) + v(up10) + v(up11) + v(up12) + v(up13) + v(up14) + v(up15)) / 15
++ + (v(un1) + v(un2) + v(un3) + v(un4) + v(un5) + v(un6) + v(un7) + v(un8) + v(un9) + v(un10) + v(un11) + v(un12) + v(un13) + v(un14) + v(un15)) / 15
+
+* int2 on y1, in the same phase, its Cs2 bottom plates on CMREF and its y1 side open
+xnet2 y1p y1n sum2p sum2n y2p y2n smp smpb smpt int intb irst irstb cmref vcmi vdda 0 int2_net
+xota2 sum2n sum2p y2p y2n cmc2 cmref vbp vbpc vbn cf1 cf1b cf2 cf2b pda pdab vdda 0 ota2
+bdc2p dc2p 0 v = v(vcmi) + 0.5 * (v(y2p) - v(y2n))
+bdc2n dc2n 0 v = v(vcmi) - 0.5 * (v(y2p) - v(y2n))
+rdc2p dc2p sum2p 1e10 noisy=0
+rdc2n dc2n sum2n 1e10 noisy=0
+bcmfb2 cmfb2_dc 0 v = v(vbp) + 10 * ((v(y2p) + v(y2n)) / 2 - v(cmref))
+rcmfb2 cmfb2_dc cmc2 1e9 noisy=0
+
+* quantizer's Cf2 on y2 with its switches open in this phase, as in int2_loop
+.subckt cfload Y TOP FFS FFSB FFH FFHB CM VDDA
+xcf TOP BOT cap_cmim w=13.02u l=13.02u
+xsn BOT FFS Y 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp BOT FFSB Y VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhn BOT FFH CM 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhp BOT FFHB CM VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends cfload
+xdff 0 ffs ffsb dvdd drv
+xcf2p y2p cmref ffs ffsb ffs ffsb cmref vdda cfload
+xcf2n y2n cmref ffs ffsb ffs ffsb cmref vdda cfload
+
+* charge through int2's integrating switches, over Cs2
+bqint2 qint2 0 v = v(xnet2.ctp) - v(xnet2.cbp) - v(xnet2.ctn) + v(xnet2.cbn)
+
+* sense pair on VCM, carrying the half-scale replica current
+* A copy of the pair at 0.3 V gives the current at this corner, which the control block then sets
+* in isense. The copy is not coupled to the read pair, so its own noise stays out of the read-out.
 xsense inp inn cmref 0 sense
+isense inn inp dc 15u
+xsref sref_p sref_n sref_cm 0 sense
+vsref_cm sref_cm 0 {vcm}
+vsref sref_p sref_n dc 0.3
 
 * a spare DAC side, every unit on VREFP, to read Cs1 at this corner
 xcs cstop cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u cs_u ab ab ab ab ab ab ab ab ab ab ab ab ab ab ab b b b b b b b b b b b b b b b refp refn vdda 0 dac15
 vcs cstop 0 dc 0.2 ac 1
+
+* a spare int1 with its top plates on a driven VCMI and every unit bottom driven alike, to read Cpar
+* The units then carry no current, so the source sees the top plates' wiring and junctions alone,
+* plus the channel of the closed SMPT switch (about 3 fF), which is off in the integrating phase.
+xcpar cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpbot cpsum cpsum cpy cpy qon 0 qon qon qon qon qon qon qon qon qon qon qon qon qon qon qon 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 qon qon qon qon qon qon qon qon qon qon qon qon qon qon qon
++ 0 qon cpbot cpbot cptop vdda 0 int1_net
+vcptop cptop 0 dc 0.2 ac 1
+vcpbot cpbot 0 dc {vcm} ac 1
+vcpsum cpsum 0 dc 0.2
+vcpy cpy 0 dc {vcm}
+
+* a spare int2 sampling a driven y1 onto Cs2, top plates on a held VCMI, to read Cs2
+xcs2 cs2y cs2cm cs2sum cs2sum cs2sum cs2sum qon qonb qon qoff qoffb qoff qoffb cs2cm cs2vcmi vdda 0 int2_net
+vcs2 cs2y 0 dc {vcm} ac 1
+vcs2cm cs2cm 0 dc {vcm}
+vcs2sum cs2sum 0 dc 0.2
+vcs2vcmi cs2vcmi 0 dc 0.2
 
 * quantizer cores held still, to read their capacitances at this corner
 * Each core has its own driven port, so the four read-outs share one AC run.
@@ -144,6 +203,7 @@ rnin nin 0 1k noisy=0
 * The operating point needs more than the default 100 iterations at some corners.
 .options itl1=1000
 .nodeset v(sump)=0.2 v(sumn)=0.2 v(y1p)=0.6 v(y1n)=0.6 v(cmc)=0.7
+.nodeset v(sum2p)=0.2 v(sum2n)=0.2 v(y2p)=0.6 v(y2n)=0.6 v(cmc2)=0.7
 
 .control
 set num_threads=1
@@ -152,6 +212,10 @@ save all
 ac lin 1 1meg 1meg
 let cs1 = mag(i(vcs)) / (2 * pi * frequency)
 wrdata noise_cs1.dat cs1
+let cpar = mag(i(vcptop)) / (2 * pi * frequency) / 2
+wrdata noise_cpar.dat cpar
+let cs2 = mag(i(vcs2)) / (2 * pi * frequency)
+wrdata noise_cs2.dat cs2
 let ctop = mag(i(vqttopp)) / (2 * pi * frequency)
 wrdata noise_ctop.dat ctop
 let cdac = mag(i(vqdtopp)) / (2 * pi * frequency)
@@ -160,11 +224,27 @@ let cres = mag(i(vqrresp)) / (2 * pi * frequency)
 wrdata noise_cres.dat cres
 let cmerge = mag(i(vqmresp)) / (2 * pi * frequency)
 wrdata noise_cmerge.dat cmerge
-noise v(sump, sumn) vnin dec 20 1 10g
-setplot noise1
-wrdata noise_sum.dat onoise_spectrum
+op
+let weight = real(ac1.cpar) / real(ac1.cs1)
+let replica = abs(i(vsref))
+alter vweight dc = $&weight
+alter isense dc = $&replica
+op
+let weight_set = v(weight)
+let replica_volts = v(inp) - v(inn)
+let replica_amps = @isense[dc]
+wrdata noise_set.dat weight_set replica_volts replica_amps
+* Both charge sweeps reach 100 GHz, past every pole. Above about 30 GHz the read-outs carry the MIMs'
+* 55 mOhm series resistors, which hold under 1% of either integral.
+noise v(qint1) vnin dec 20 1 100g
+setplot previous
+wrdata noise_int1.dat onoise_spectrum
+noise v(qint2) vnin dec 20 1 100g
+setplot previous
+wrdata noise_int2.dat onoise_spectrum
 noise v(inp, inn) vnin dec 20 1 1meg
-setplot noise3
+setplot previous
 wrdata noise_sense.dat onoise_spectrum
+rusage all > rusage.log
 .endc
 .end

@@ -1,17 +1,4 @@
-"""Input-referred noise of a sampled integrator from a .noise sweep.
-
-The noise at the summing node of the first integrator, taken in its integrating phase, is
-split into a white and a flicker part. The white part is sampled once a cycle, so all of it
-up to and past the loop bandwidth folds into the Nyquist band, and the band takes 1/OSR of it.
-The flicker part is slow and is integrated only over the signal band.
-
-We stop the white integral at ten times the loop's half-power corner. A single-pole loop keeps
-94% of its noise below that, and what lies above is the thermal noise of switches and wires
-against the capacitors, which the kT/C term already counts.
-
-The quantizer adds the kT/C of its top plates, CINT and CRES, white once a sample and shaped
-by the loop's NTF in band.
-"""
+"""Input-referred noise of the sampled integrators and the quantizer from .noise sweeps and kT/C."""
 
 import math
 from pathlib import Path
@@ -24,6 +11,11 @@ from hacmon.spicedata import DataError, read_table
 BOLTZMANN = 1.380649e-23
 OSR = 64
 BAND = (16.0, 8e3)
+
+# a complete sweep ends with its density this far under the flat level, and with at most this
+# share of the integral in a 1/f^2 tail past its end
+END_LEVEL = 1e-3
+END_TAIL = 0.01
 
 
 def _checked(frequency, density):
@@ -70,47 +62,64 @@ def fit_flicker(frequency, density, low, high):
     return float(white), float(flicker)
 
 
-def corner(frequency, density, level, above):
-    """First frequency above `above` where the density falls to half of `level`."""
-    frequency, density = _checked(frequency, density)
-    candidates = np.nonzero((frequency > above) & (density <= level / 2))[0]
-    if len(candidates) == 0:
-        raise DataError(f"the density never falls to half of {level:g} V^2/Hz inside the sweep")
-    k = candidates[0]
-    # interpolate on log-log axes between the points around the fall
-    x0, x1 = np.log(frequency[k - 1]), np.log(frequency[k])
-    y0, y1 = np.log(density[k - 1]), np.log(density[k])
-    return float(np.exp(x0 + (np.log(level / 2) - y0) * (x1 - x0) / (y1 - y0)))
-
-
-def split(frequency, density, fit_range, band=BAND, osr=OSR, span=10.0):
-    """In-band white (folded) and flicker power in V^2 of a summing-node noise density.
+def flicker_band(frequency, density, fit_range, band=BAND):
+    """Flicker power in `band` (V^2) of a density, with the fit that splits it from the white part.
 
     At every frequency the density is shared between white and flicker in the ratio that the
-    low-frequency fit gives, since both pass through the same loop. The white part is
-    integrated up to `span` times the half-power corner.
+    low-frequency fit gives, since both pass through the same network.
     """
     frequency, density = _checked(frequency, density)
     white, flicker = fit_flicker(frequency, density, *fit_range)
     share = white / (white + flicker / frequency)
-    limit = span * corner(frequency, density, white, fit_range[1])
-    white_total = integrate(frequency, density * share, frequency[0], limit)
-    flicker_band = integrate(frequency, density * (1 - share), *band)
     return {
-        "white_folded": white_total / osr,
-        "flicker_band": flicker_band,
-        "white_total": white_total,
-        "white_limit": limit,
+        "flicker_band": integrate(frequency, density * (1 - share), *band),
+        "white_share": share,
         "white_level": white,
         "flicker_coefficient": flicker,
     }
 
 
+def complete(frequency, density, level):
+    """Integral of a white density over the whole sweep, in V^2, failing if the sweep ends too early."""
+    frequency, density = _checked(frequency, density)
+    total = integrate(frequency, density, frequency[0], frequency[-1])
+    if density[-1] > END_LEVEL * level:
+        raise DataError(
+            f"the density ends at {density[-1]:.3g} V^2/Hz, above {END_LEVEL:g} of its flat {level:.3g} V^2/Hz: "
+            "the sweep stops short of a pole")
+    tail = density[-1] * frequency[-1]
+    if not total > 0 or tail > END_TAIL * total:
+        raise DataError(f"a tail of {tail:.3g} V^2 past {frequency[-1]:g} Hz against {total:.3g} V^2 in the sweep")
+    return total
+
+
+def split(frequency, density, fit_range, band=BAND, osr=OSR):
+    """In-band white (folded) and flicker power in V^2 of a charge-noise density.
+
+    The white part is sampled once a cycle, so all of it folds into the Nyquist band and the band
+    takes 1/OSR of it. It is integrated over the whole sweep with no cut-off: the charge follows the
+    summing node only up to the switch-and-Cs pole, which ends it, and the sweep must reach past it.
+    """
+    parts = flicker_band(frequency, density, fit_range, band)
+    white_total = complete(frequency, np.asarray(density, dtype=float) * parts["white_share"], parts["white_level"])
+    return {
+        "white_folded": white_total / osr,
+        "flicker_band": parts["flicker_band"],
+        "white_total": white_total,
+        "white_level": parts["white_level"],
+        "flicker_coefficient": parts["flicker_coefficient"],
+    }
+
+
 def ktc_band(temp_c, capacitance, osr=OSR):
-    """In-band kT/C power of the units and Ci1 for both sides and both phases, 4kT / (OSR Cs1)."""
+    """In-band kT/C power of the units for both sides in the sampling phase, 2kT / (OSR Cs1).
+
+    The sense pair's thermal noise is part of this kT/C. The integrating phase's switch noise is in
+    the charge read by .noise.
+    """
     if capacitance <= 0 or not math.isfinite(capacitance):
         raise DataError(f"bad sampling capacitance {capacitance!r}")
-    return 4 * BOLTZMANN * (temp_c + 273.15) / (osr * capacitance)
+    return 2 * BOLTZMANN * (temp_c + 273.15) / (osr * capacitance)
 
 
 def rms_uv(power):
@@ -120,7 +129,7 @@ def rms_uv(power):
     return math.sqrt(power) * 1e6
 
 
-# Quantizer core
+# Loop
 
 SAMPLE_RATE = 1.024e6
 LOOP = Loop()
@@ -138,15 +147,19 @@ def read_capacitance(path):
     return float(table[0, 1])
 
 
+def power_response(numerator, denominator, frequency, rate=SAMPLE_RATE):
+    """|H|^2 of a filter in z^-1 at `frequency`."""
+    delay = np.exp(-2j * math.pi * np.asarray(frequency, dtype=float) / rate)
+    response = np.polyval(np.asarray(numerator)[::-1], delay) / np.polyval(np.asarray(denominator)[::-1], delay)
+    return np.abs(response) ** 2
+
+
 def band_gain(numerator, denominator, band=BAND, rate=SAMPLE_RATE, points=4001):
     """Share of a unit-variance white sequence's power that a filter in z^-1 passes into `band`."""
-    low, high = (2 * math.pi * f / rate for f in band)
-    if not 0 <= low < high <= math.pi:
+    if not 0 <= band[0] < band[1] <= rate / 2:
         raise DataError(f"band {band[0]:g} to {band[1]:g} Hz does not fit under {rate / 2:g} Hz")
-    omega = np.linspace(low, high, points)
-    delay = np.exp(-1j * omega)
-    response = np.polyval(numerator[::-1], delay) / np.polyval(denominator[::-1], delay)
-    return float(np.trapezoid(np.abs(response) ** 2, omega) / math.pi)
+    frequency = np.linspace(band[0], band[1], points)
+    return float(np.trapezoid(power_response(numerator, denominator, frequency, rate), frequency) * 2 / rate)
 
 
 def loop_transfer(k=QUANTIZER_GAIN, coefficients=COEFFICIENTS):
@@ -156,6 +169,39 @@ def loop_transfer(k=QUANTIZER_GAIN, coefficients=COEFFICIENTS):
     denominator = np.array([1.0, k * a1 * c1 - 2, 1 - k * a1 * c1 + k * a2 * c1 * c2])
     # the STF is 1 - (1 - k a0) NTF1, so NTF1 / STF keeps NTF1's zeros over a new denominator
     return numerator, denominator - (1 - k * a0) * numerator
+
+
+def int2_transfer(loop=LOOP):
+    """From a charge error at int2's input, in y1's units, to the modulator input, in z^-1.
+
+    The error enters the sum through a2 c2 I and the input through a0 + a1 c1 I + a2 c1 c2 I^2, with
+    I = z^-1 / (1 - z^-1), so their ratio is about (1 - z^-1) / c1 in band. Neither k nor the noise
+    shaping of the quantizer moves it, since both act on the sum alone.
+    """
+    a0, a1, a2, c1, c2 = (getattr(loop, name) for name in ("a0", "a1", "a2", "c1", "c2"))
+    numerator = np.array([0.0, a2 * c2, -a2 * c2])
+    denominator = np.array([a0, a1 * c1 - 2 * a0, a0 - a1 * c1 + a2 * c1 * c2])
+    return numerator, denominator
+
+
+def int2_band(temp_c, frequency, density, capacitance, fit_range, loop=LOOP, band=BAND, rate=SAMPLE_RATE):
+    """In-band input-referred power in V^2 of int2's charge noise and of Cs2's kT/C in the sampling phase.
+
+    `density` is int2's charge noise over Cs2 in its integrating phase. Its white part and the
+    sampling kT/C are white once a sample; its flicker part is weighed by the transfer in band.
+    """
+    if not math.isfinite(capacitance) or capacitance <= 0:
+        raise DataError(f"bad Cs2 {capacitance!r}")
+    frequency, density = _checked(frequency, density)
+    parts = flicker_band(frequency, density, fit_range, band)
+    white_total = complete(frequency, density * parts["white_share"], parts["white_level"])
+    sampled = white_total + 2 * BOLTZMANN * (temp_c + 273.15) / capacitance
+
+    numerator, denominator = int2_transfer(loop)
+    white = sampled * band_gain(numerator, denominator, band, rate)
+    weighted = density * (1 - parts["white_share"]) * power_response(numerator, denominator, frequency, rate)
+    flicker = integrate(frequency, weighted, *band)
+    return {"white": white, "flicker": flicker, "total": white + flicker, "sampled": sampled}
 
 
 def quantizer_band(temp_c, top, dac, integrating, residue, k=QUANTIZER_GAIN, g=PAIR_RATIO, band=BAND):
