@@ -1,160 +1,107 @@
-* bootstrapped switch: tracking error, on-resistance and device voltages
+bootsw: both sides through the sense pair into their units, tracking error, on-resistance and every device's terminal voltages
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/sense.sp
 .include cells/bootsw.sp
+.include cells/dac15.sp
+
+.param tk=61.0352n er=0.2n
 
 * supplies and references, 50 Ohm and 100 nF off chip
+* The two bootstraps have VDDA to themselves, so its current is theirs alone. vddu feeds the
+* wells of the unit switches.
 vdda vdda 0 {vdd}
+vddu vddu 0 {vdd}
 vddd vddd 0 {vddd}
-vvrefps vrefps 0 {vrefp}
-rvrefp vrefps vrefp 50
-cvrefp vrefp 0 100n
-vvrefns vrefns 0 {vrefn}
-rvrefn vrefns vrefn 50
-cvrefn vrefn 0 100n
-vvcms vcms 0 {vcm}
-rvcm vcms vcm 50
-cvcm vcm 0 100n
+vrefp refp_s 0 {vrefp}
+rrefp refp_s refp 50
+crefp refp 0 100n
+vrefn refn_s 0 {vrefn}
+rrefn refn_s refn 50
+crefn refn 0 100n
+vcmref cmref_s 0 {vcm}
+rcm cmref_s cmref 50
+ccm cmref 0 100n
 * the OTA input common mode that holds the unit top plates while sampling
-vvcmis vcmis 0 0.2
-rvcmi vcmis vcmi 50
+vvcmi vcmi_s 0 0.2
+rvcmi vcmi_s vcmi 50
 cvcmi vcmi 0 100n
 
-* sense current: 15 uA puts INP at 0.75 V and INN at 0.45 V, then zero for mid input
-isense inn inp pwl(0 15u 2044.84n 15u 2045.84n 0)
-xsense inp inn vcm 0 sense
+* replica current into the sense pair, in FS of 0.6 V
+* A copy of the sense pair carries 10 uA and scales the current, so each level is the same
+* fraction of 0.6 V at every resistor corner. Each level starts in the DAC phase of the sample
+* before: +0.5 FS in samples 0 and 1, 0 in 2 and 3, +1 in 4 and 5, -1 in 6 and 7, 0 in 8 and
+* power-down from tick 137, +2 from tick 171, power-down released at 173, +2 in samples 11 and 12,
+* -2 in 13 and 14.
+xsref sref_p sref_n sref_cm 0 sense
+vsref sref_cm 0 {vcm}
+isref sref_n sref_p dc 10u
+vlevel level 0 pwl(0 0.5 {25*tk} 0.5 {25*tk+20n} 0 {57*tk} 0 {57*tk+20n} 1 {89*tk} 1 {89*tk+20n} -1
++ {121*tk} -1 {121*tk+20n} 0 {171*tk} 0 {171*tk+20n} 2 {201*tk} 2 {201*tk+20n} -2)
+bin inn inp i = v(level) * 0.6 * 10u / (v(sref_p) - v(sref_n))
+rsrc inp inn 1meg
+csrc inp inn 0.5p
+xsense inp inn cmref 0 sense
 
-* controls through kit inverters
-* SMP tracks from tick 0.5 to 8.0. PRE stands in for the DAC phase, 8.5 to 16.0, and puts the
-* P-side units on VREFN and the N-side units on VREFP, so each window starts 0.45 V away.
-vsmp smps 0 pwl(0.00n 0 488.32n 0 488.52n {vddd} 946.12n {vddd} 946.32n 0 1464.96n 0 1465.16n {vddd} 1922.76n {vddd} 1922.96n 0 2441.60n 0 2441.80n {vddd} 2899.40n {vddd} 2899.60n 0)
-vpre pres 0 pwl(0.00n {vddd} 457.80n {vddd} 458.00n 0 976.64n 0 976.84n {vddd} 1434.44n {vddd} 1434.64n 0 1953.28n 0 1953.48n {vddd} 2411.08n {vddd} 2411.28n 0 2929.92n 0 2930.12n {vddd})
-vpd pds 0 pwl(0.00n 0 3387.72n 0 3387.92n {vddd})
-xsmp1 smpi smps vddd 0 sg13g2_inv_1
-xsmp2 smp smpi vddd 0 sg13g2_inv_4
-xsmp3 smpb smp vddd 0 sg13g2_inv_4
-xpre1 prei pres vddd 0 sg13g2_inv_1
-xpre2 pre prei vddd 0 sg13g2_inv_4
-xpre3 preb pre vddd 0 sg13g2_inv_4
-xpd1 pdi pds vddd 0 sg13g2_inv_1
-xpd2 pd pdi vddd 0 sg13g2_inv_4
-xpd3 pdb pd vddd 0 sg13g2_inv_4
+* logic stand-ins: sampling phase, unit selects and power-down, 200 ps edges
+* SMP tracks from tick 0.5 to 8.0 of every sample and stays low in power-down. In the DAC phase
+* (ticks 8.5 to 16.0) B puts the P units on VREFN and the N units on VREFP in even samples, and A
+* does the opposite in odd ones, so every level meets both kicks.
+vsmp smp_s 0 pwl(0 0 {0.5*tk} 0 {0.5*tk+er} {vddd} {8*tk} {vddd} {8*tk+er} 0 {16.5*tk} 0 {16.5*tk+er} {vddd} {24*tk} {vddd} {24*tk+er} 0 {32.5*tk} 0 {32.5*tk+er} {vddd} {40*tk} {vddd} {40*tk+er} 0 {48.5*tk} 0 {48.5*tk+er} {vddd} {56*tk} {vddd} {56*tk+er} 0 {64.5*tk} 0 {64.5*tk+er} {vddd} {72*tk} {vddd} {72*tk+er} 0 {80.5*tk} 0 {80.5*tk+er} {vddd} {88*tk} {vddd} {88*tk+er} 0 {96.5*tk} 0 {96.5*tk+er} {vddd} {104*tk} {vddd} {104*tk+er} 0 {112.5*tk} 0 {112.5*tk+er} {vddd} {120*tk} {vddd} {120*tk+er} 0 {128.5*tk} 0 {128.5*tk+er} {vddd} {136*tk} {vddd} {136*tk+er} 0 {176.5*tk} 0 {176.5*tk+er} {vddd} {184*tk} {vddd} {184*tk+er} 0 {192.5*tk} 0 {192.5*tk+er} {vddd} {200*tk} {vddd} {200*tk+er} 0 {208.5*tk} 0 {208.5*tk+er} {vddd} {216*tk} {vddd} {216*tk+er} 0 {224.5*tk} 0 {224.5*tk+er} {vddd} {232*tk} {vddd} {232*tk+er} 0)
+va a_s 0 pwl(0 0 {24.5*tk} 0 {24.5*tk+er} {vddd} {32*tk} {vddd} {32*tk+er} 0 {56.5*tk} 0 {56.5*tk+er} {vddd} {64*tk} {vddd} {64*tk+er} 0 {88.5*tk} 0 {88.5*tk+er} {vddd} {96*tk} {vddd} {96*tk+er} 0 {120.5*tk} 0 {120.5*tk+er} {vddd} {128*tk} {vddd} {128*tk+er} 0 {184.5*tk} 0 {184.5*tk+er} {vddd} {192*tk} {vddd} {192*tk+er} 0 {216.5*tk} 0 {216.5*tk+er} {vddd} {224*tk} {vddd} {224*tk+er} 0)
+vb b_s 0 pwl(0 0 {8.5*tk} 0 {8.5*tk+er} {vddd} {16*tk} {vddd} {16*tk+er} 0 {40.5*tk} 0 {40.5*tk+er} {vddd} {48*tk} {vddd} {48*tk+er} 0 {72.5*tk} 0 {72.5*tk+er} {vddd} {80*tk} {vddd} {80*tk+er} 0 {104.5*tk} 0 {104.5*tk+er} {vddd} {112*tk} {vddd} {112*tk+er} 0 {200.5*tk} 0 {200.5*tk+er} {vddd} {208*tk} {vddd} {208*tk+er} 0 {232.5*tk} 0 {232.5*tk+er} {vddd} {240*tk} {vddd} {240*tk+er} 0)
+vpd pd_s 0 pwl(0 0 {137*tk} 0 {137*tk+er} {vddd} {173*tk} {vddd} {173*tk+er} 0)
 
-* both sides
-xp inp outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 outp9 outp10 outp11 outp12 outp13 outp14 outp15 smp smpb pd pdb vdda 0 bootsw
-xn inn outn1 outn2 outn3 outn4 outn5 outn6 outn7 outn8 outn9 outn10 outn11 outn12 outn13 outn14 outn15 smp smpb pd pdb vdda 0 bootsw
+* phase drivers
+.subckt drv S X XB VD
+xi1 XB S VD 0 sg13g2_inv_2
+xi2 X XB VD 0 sg13g2_inv_4
+.ends drv
 
-* DAC units: 133 fF each with their top plates on VCMI and bottom-plate wire
-xup1 vcmi outp1 cap_cmim w=9.363u l=9.363u
-xrp1 outp1 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp1 outp1 0 5f
-xup2 vcmi outp2 cap_cmim w=9.363u l=9.363u
-xrp2 outp2 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp2 outp2 0 5f
-xup3 vcmi outp3 cap_cmim w=9.363u l=9.363u
-xrp3 outp3 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp3 outp3 0 5f
-xup4 vcmi outp4 cap_cmim w=9.363u l=9.363u
-xrp4 outp4 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp4 outp4 0 5f
-xup5 vcmi outp5 cap_cmim w=9.363u l=9.363u
-xrp5 outp5 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp5 outp5 0 5f
-xup6 vcmi outp6 cap_cmim w=9.363u l=9.363u
-xrp6 outp6 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp6 outp6 0 5f
-xup7 vcmi outp7 cap_cmim w=9.363u l=9.363u
-xrp7 outp7 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp7 outp7 0 5f
-xup8 vcmi outp8 cap_cmim w=9.363u l=9.363u
-xrp8 outp8 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp8 outp8 0 5f
-xup9 vcmi outp9 cap_cmim w=9.363u l=9.363u
-xrp9 outp9 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp9 outp9 0 5f
-xup10 vcmi outp10 cap_cmim w=9.363u l=9.363u
-xrp10 outp10 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp10 outp10 0 5f
-xup11 vcmi outp11 cap_cmim w=9.363u l=9.363u
-xrp11 outp11 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp11 outp11 0 5f
-xup12 vcmi outp12 cap_cmim w=9.363u l=9.363u
-xrp12 outp12 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp12 outp12 0 5f
-xup13 vcmi outp13 cap_cmim w=9.363u l=9.363u
-xrp13 outp13 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp13 outp13 0 5f
-xup14 vcmi outp14 cap_cmim w=9.363u l=9.363u
-xrp14 outp14 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp14 outp14 0 5f
-xup15 vcmi outp15 cap_cmim w=9.363u l=9.363u
-xrp15 outp15 pre vrefn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwp15 outp15 0 5f
-xun1 vcmi outn1 cap_cmim w=9.363u l=9.363u
-xrn1 outn1 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn1 outn1 0 5f
-xun2 vcmi outn2 cap_cmim w=9.363u l=9.363u
-xrn2 outn2 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn2 outn2 0 5f
-xun3 vcmi outn3 cap_cmim w=9.363u l=9.363u
-xrn3 outn3 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn3 outn3 0 5f
-xun4 vcmi outn4 cap_cmim w=9.363u l=9.363u
-xrn4 outn4 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn4 outn4 0 5f
-xun5 vcmi outn5 cap_cmim w=9.363u l=9.363u
-xrn5 outn5 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn5 outn5 0 5f
-xun6 vcmi outn6 cap_cmim w=9.363u l=9.363u
-xrn6 outn6 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn6 outn6 0 5f
-xun7 vcmi outn7 cap_cmim w=9.363u l=9.363u
-xrn7 outn7 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn7 outn7 0 5f
-xun8 vcmi outn8 cap_cmim w=9.363u l=9.363u
-xrn8 outn8 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn8 outn8 0 5f
-xun9 vcmi outn9 cap_cmim w=9.363u l=9.363u
-xrn9 outn9 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn9 outn9 0 5f
-xun10 vcmi outn10 cap_cmim w=9.363u l=9.363u
-xrn10 outn10 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn10 outn10 0 5f
-xun11 vcmi outn11 cap_cmim w=9.363u l=9.363u
-xrn11 outn11 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn11 outn11 0 5f
-xun12 vcmi outn12 cap_cmim w=9.363u l=9.363u
-xrn12 outn12 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn12 outn12 0 5f
-xun13 vcmi outn13 cap_cmim w=9.363u l=9.363u
-xrn13 outn13 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn13 outn13 0 5f
-xun14 vcmi outn14 cap_cmim w=9.363u l=9.363u
-xrn14 outn14 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn14 outn14 0 5f
-xun15 vcmi outn15 cap_cmim w=9.363u l=9.363u
-xrn15 outn15 preb vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwn15 outn15 0 5f
-
-* 2 uA out of one P-side unit near the end of the mid-input window, for the on-resistance
-iron outp1 0 pwl(0 0 2655.24n 0 2656.24n 2u 2887.19n 2u 2888.19n 0)
+* input switches and their units as in the modulator
+* SMP, SMPB, PDA and PDAB come from the same kit inverters as in ctrl, with SMPB one inverter
+* ahead of SMP and PDAB ahead of PDA.
+.subckt front INP INN SMPIN PDIN A AB B BB REFP REFN VCMI VDDA VDDU VDDD
+xsmpb smpb SMPIN VDDD 0 sg13g2_inv_4
+xsmp smp smpb VDDD 0 sg13g2_inv_4
+xpdab pdab PDIN VDDD 0 sg13g2_inv_4
+xpda pda pdab VDDD 0 sg13g2_inv_4
+cw_smp smp 0 30f ; int2's sampling switches and wire
+cw_smpb smpb 0 30f ; int2's sampling switches and wire
+cw_pda pda 0 50f ; the other blocks' power-down gates and wire
+cw_pdab pdab 0 50f ; the other blocks' power-down gates and wire
+xbootp INP up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 smp smpb pda pdab VDDA 0 bootsw
+xbootn INN un1 un2 un3 un4 un5 un6 un7 un8 un9 un10 un11 un12 un13 un14 un15 smp smpb pda pdab VDDA 0 bootsw
+xdacp VCMI up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15
++ AB AB AB AB AB AB AB AB AB AB AB AB AB AB AB B B B B B B B B B B B B B B B REFP REFN VDDU 0 dac15
+xdacn VCMI un1 un2 un3 un4 un5 un6 un7 un8 un9 un10 un11 un12 un13 un14 un15
++ BB BB BB BB BB BB BB BB BB BB BB BB BB BB BB A A A A A A A A A A A A A A A REFP REFN VDDU 0 dac15
+iron up1 0 pwl(0 0 {51*tk} 0 {51*tk+1n} 2u {55.8*tk} 2u {55.8*tk+1n} 0) ; 2 uA out of one unit at mid input, for the on-resistance
+.ends front
+xda a_s a ab vddd drv
+xdb b_s b bb vddd drv
+xdut inp inn smp_s pd_s a ab b bb refp refn vcmi vdda vddu vddd front
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(inp) v(inn) v(outp1) v(outp15) v(outn1) v(outn15) v(xp.vb) v(xp.vbb) v(xp.g) v(xp.x) v(xp.nx) v(xp.ng)
-+ v(xp.gl) v(xp.dp) v(xp.dis) v(xn.g) v(xn.dis) v(vdda) v(smp) v(smpb) v(pd) i(vdda)
-tran 1n 5387.72n
+save v(inp) v(inn) v(vdda) v(xdut.smp) v(xdut.smpb) v(xdut.pda) v(xdut.pdab) i(vdda)
++ v(xdut.xbootp.vb) v(xdut.xbootp.g) v(xdut.xbootp.x) v(xdut.xbootp.xm) v(xdut.xbootp.vbb) v(xdut.xbootp.nx) v(xdut.xbootp.ng) v(xdut.xbootp.np) v(xdut.xbootp.dis) v(xdut.xbootp.gl) v(xdut.xbootp.dp)
++ v(xdut.xbootn.vb) v(xdut.xbootn.g) v(xdut.xbootn.x) v(xdut.xbootn.xm) v(xdut.xbootn.vbb) v(xdut.xbootn.nx) v(xdut.xbootn.ng) v(xdut.xbootn.np) v(xdut.xbootn.dis) v(xdut.xbootn.gl) v(xdut.xbootn.dp)
++ v(xdut.up1) v(xdut.up2) v(xdut.up3) v(xdut.up4) v(xdut.up5) v(xdut.up6) v(xdut.up7) v(xdut.up8) v(xdut.up9) v(xdut.up10) v(xdut.up11) v(xdut.up12) v(xdut.up13) v(xdut.up14) v(xdut.up15)
++ v(xdut.un1) v(xdut.un2) v(xdut.un3) v(xdut.un4) v(xdut.un5) v(xdut.un6) v(xdut.un7) v(xdut.un8) v(xdut.un9) v(xdut.un10) v(xdut.un11) v(xdut.un12) v(xdut.un13) v(xdut.un14) v(xdut.un15)
+tran 1n 14648.44n
+rusage all > rusage.log
 
-* tracking error at the end of the second window, against the unloaded input before it
+* tracking error at the end of sample 1, against the unloaded input just before it
 * A window of one nanosecond picks the value at a time, so no meas line prints extra names.
-let before = (time ge 1457.86n) * (time le 1458.86n)
-let last = (time ge 1921.26n) * (time le 1922.26n)
+let before = (time ge 1000.08n) * (time le 1001.08n)
+let last = (time ge 1463.34n) * (time le 1464.34n)
 let inp_ref = vecmax(v(inp) * before)
 let inn_ref = vecmax(v(inn) * before)
 let worst = 0
-foreach k 1 15
-  let errp = vecmax(abs(v(outp$k) - inp_ref) * last)
-  let errn = vecmax(abs(v(outn$k) - inn_ref) * last)
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let errp = vecmax(abs(v(xdut.up$k) - inp_ref) * last)
+  let errn = vecmax(abs(v(xdut.un$k) - inn_ref) * last)
   if errp > worst
     let worst = errp
   end
@@ -166,128 +113,22 @@ let track_err_uv = worst * 1e6
 echo "track_err_uv = $&track_err_uv"
 
 * on-resistance at mid input, 2 uA through one switch
-let window = (time ge 2880.09n) * (time le 2881.09n)
-let drop = vecmax((v(inp) - v(outp1)) * window)
+let window = (time ge 3398.66n) * (time le 3399.66n)
+let drop = vecmax((v(inp) - v(xdut.up1)) * window)
 let ron_ohm = drop / 2e-6
 echo "ron_ohm = $&ron_ohm"
 
-* largest voltage between two terminals of a bootstrap device, gate to bulk left out
-* Gate to bulk of the boosted NMOS devices reaches VDDA plus the input, but their channels
-* are on at the input then, so the oxide sees VDDA.
-let vmax = 0
-let pair = vecmax(abs(v(xp.vb) - v(xp.g)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.g) - v(vdda)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.vb) - v(vdda)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.g) - v(xp.x)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.x) - v(xp.vb)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.x) - v(smp)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.x) - v(xp.nx)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.nx) - v(xp.vbb)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.g) - v(xp.vbb)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.x) - v(xp.vbb)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(inp) - v(xp.g)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.g) - v(xp.ng)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(vdda) - v(xp.ng)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.g) - v(outp1)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.g) - v(outp15)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.vb) - v(xp.vbb)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.vbb) - v(xp.dis)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.vbb) - v(pd)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.ng) - 0))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(inp) - v(xp.vbb)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(inp) - v(outp1)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.g) - v(xp.gl)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.dis) - v(xp.gl)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.dp) - v(smp)))
-if pair > vmax
-  let vmax = pair
-end
-let pair = vecmax(abs(v(xp.dis) - v(smp)))
-if pair > vmax
-  let vmax = pair
-end
-let vmax_dev_v = vmax
-echo "vmax_dev_v = $&vmax_dev_v"
-
-* boosted gate over the input when vbb starts to fall, the larger of the two sides
+* boosted gate over the input when vbb starts to fall after sample 1, the larger of the two sides
 * A negative value means the gate is already below the input, so the switches are off.
 let half = vecmax(v(vdda)) / 2
-meas tran tdisp when v(xp.dis)=$&half rise=1 from=1922.76n
-meas tran tdisn when v(xn.dis)=$&half rise=1 from=1922.76n
+let from = 1464.84n
+meas tran tdisp when v(xdut.xbootp.dis)=$&half rise=1 from=$&from
+meas tran tdisn when v(xdut.xbootn.dis)=$&half rise=1 from=$&from
 let t1 = tdisp
 let t2 = tdisn
-meas tran gdisp find v(xp.g) at=$&t1
+meas tran gdisp find v(xdut.xbootp.g) at=$&t1
 meas tran idisp find v(inp) at=$&t1
-meas tran gdisn find v(xn.g) at=$&t2
+meas tran gdisn find v(xdut.xbootn.g) at=$&t2
 meas tran idisn find v(inn) at=$&t2
 let gate_over_in_v = gdisp - idisp
 if gdisn - idisn > gate_over_in_v
@@ -295,12 +136,95 @@ if gdisn - idisn > gate_over_in_v
 end
 echo "gate_over_in_v = $&gate_over_in_v"
 
-* VDDA current of both sides, running and powered down
-meas tran irun avg i(vdda) from=1434.44n to=3387.72n
-meas tran ioff avg i(vdda) from=4387.72n to=5387.72n
+* VDDA current of both bootstraps, running over samples 1 and 2 and in power-down
+let t1 = 976.56n
+let t2 = 2929.69n
+let t3 = 9399.41n
+let t4 = 10375.98n
+meas tran irun avg i(vdda) from=$&t1 to=$&t2
+meas tran ioff avg i(vdda) from=$&t3 to=$&t4
 let irun_ua = -irun * 1e6
 let ipd_na = -ioff * 1e9
 echo "irun_ua = $&irun_ua"
 echo "ipd_na = $&ipd_na"
+
+* extremes of every device's terminal pairs, within +-FS and up to 2 FS
+* benches/bootsw.py checks this device table against cells/bootsw.sp.
+let ground = 0 * time
+set windows = ( fs x2 )
+set starts = ( 0 10437.01n )
+set stops = ( 10437.01n 14648.44n )
+let w = 1
+while w <= 2
+  set name = $windows[$&w]
+  let inside = (time ge $starts[$&w]) * (time lt $stops[$&w])
+  let outside = 1 - inside
+  foreach node inp inn
+    unlet lo hi
+    let lo = vecmin(v($node) * inside + 10 * outside)
+    let hi = vecmax(v($node) * inside - 10 * outside)
+    echo "input $name $node $&lo $&hi" >> bootsw_stress.txt
+  end
+  foreach side p n
+    set b = xdut.xboot$side
+    unlet lo hi
+    let lo = vecmin(v({$b}.vbb) * inside + 10 * outside)
+    let hi = vecmax(v({$b}.vbb) * inside - 10 * outside)
+    echo "input $name vbb$side $&lo $&hi" >> bootsw_stress.txt
+  end
+
+  foreach side p n
+    set b = xdut.xboot$side
+    set table = ( xchg {$b}.vb {$b}.g vdda {$b}.vb xtop {$b}.g {$b}.x {$b}.vb {$b}.vb )
+    set table = ( $table xxh {$b}.x {$b}.g {$b}.vb {$b}.vb xxc {$b}.x vdda {$b}.xm {$b}.vbb )
+    set table = ( $table xxpd {$b}.xm xdut.pdab {$b}.nx ground xxl {$b}.nx xdut.smp {$b}.vbb ground )
+    set table = ( $table xxg {$b}.x {$b}.g {$b}.vbb {$b}.vbb xin in$side {$b}.g {$b}.vbb {$b}.vbb )
+    set table = ( $table xprot {$b}.g vdda {$b}.ng {$b}.vbb xngp2 {$b}.np xdut.smpb vdda vdda )
+    set table = ( $table xngp1 {$b}.ng xdut.pda {$b}.np vdda xoff {$b}.ng xdut.smpb ground ground )
+    set table = ( $table xoffpd {$b}.ng xdut.pda ground ground xbot {$b}.vbb {$b}.dis ground ground )
+    set table = ( $table xclamp {$b}.g vdda {$b}.gl {$b}.vbb xdisp1 {$b}.dp xdut.smp vdda vdda )
+    set table = ( $table xdisp2 {$b}.dis {$b}.gl {$b}.dp vdda xdisn1 {$b}.dis xdut.smp ground ground )
+    set table = ( $table xdisn2 {$b}.dis {$b}.gl ground ground )
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      set table = ( $table xs$k in$side {$b}.g xdut.u$side$k {$b}.vbb )
+    end
+
+    let i = 0
+    while i < 34
+      let j = 5 * i + 1
+      set device = $table[$&j]
+      let j = j + 1
+      set drain = $table[$&j]
+      let j = j + 1
+      set gate = $table[$&j]
+      let j = j + 1
+      set source = $table[$&j]
+      let j = j + 1
+      set bulk = $table[$&j]
+      unlet gs_hi gs_lo gd_hi gd_lo ds_hi ds_lo gb_hi gb_lo db_hi db_lo sb_hi sb_lo
+      let gs = (v($gate) - v($source)) * inside
+      let gd = (v($gate) - v($drain)) * inside
+      let ds = (v($drain) - v($source)) * inside
+      let gb = (v($gate) - v($bulk)) * inside
+      let db = (v($drain) - v($bulk)) * inside
+      let sb = (v($source) - v($bulk)) * inside
+      let gs_hi = vecmax(gs - 10 * outside)
+      let gs_lo = vecmin(gs + 10 * outside)
+      let gd_hi = vecmax(gd - 10 * outside)
+      let gd_lo = vecmin(gd + 10 * outside)
+      let ds_hi = vecmax(ds - 10 * outside)
+      let ds_lo = vecmin(ds + 10 * outside)
+      let gb_hi = vecmax(gb - 10 * outside)
+      let gb_lo = vecmin(gb + 10 * outside)
+      let db_hi = vecmax(db - 10 * outside)
+      let db_lo = vecmin(db + 10 * outside)
+      let sb_hi = vecmax(sb - 10 * outside)
+      let sb_lo = vecmin(sb + 10 * outside)
+      echo "stress $name $side $device $drain $gate $source $bulk $&gs_hi $&gs_lo $&gd_hi $&gd_lo $&ds_hi $&ds_lo $&gb_hi $&gb_lo $&db_hi $&db_lo $&sb_hi $&sb_lo" >> bootsw_stress.txt
+      let i = i + 1
+    end
+  end
+  let w = w + 1
+end
 .endc
 .end

@@ -8,13 +8,19 @@ import numpy as np
 from hacmon.spicedata import DataError
 
 PAIRS = ("gs", "gd", "ds")
+BULK_PAIRS = ("gb", "db", "sb")
+PAIR_NAMES = {"gs": "gate-source", "gd": "gate-drain", "ds": "drain-source", "gb": "gate-bulk",
+              "db": "drain-bulk", "sb": "source-bulk"}
 PORTS = {"xdut.smp": "ck", "xdut.smpb": "ckb", "xdut.pda": "pda", "xdut.pdab": "pdab", "vdda": "vdda",
          "ground": "vssa"}
 MOSFET = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_[np]mos\b", re.IGNORECASE)
 
+# A row holds the drain, gate and source, then two extremes a pair; a row with the bulk adds its pairs.
+ROW_FIELDS = {13: PAIRS, 20: PAIRS + BULK_PAIRS}
+
 
 def cell_devices(path):
-    """Every MOSFET of a cell netlist as {name: (drain, gate, source)}, lower case."""
+    """Every MOSFET of a cell netlist as {name: (drain, gate, source, bulk)}, lower case."""
     path = Path(path)
     if not path.is_file():
         raise DataError(f"{path}: no such cell")
@@ -22,8 +28,8 @@ def cell_devices(path):
     for line in path.read_text().splitlines():
         match = MOSFET.match(line.strip())
         if match:
-            name, drain, gate, source, _ = (field.lower() for field in match.groups())
-            devices[name] = (drain, gate, source)
+            name, drain, gate, source, bulk = (field.lower() for field in match.groups())
+            devices[name] = (drain, gate, source, bulk)
     if not devices:
         raise DataError(f"{path}: no MOSFET found")
     return devices
@@ -54,19 +60,23 @@ def read_stress(path):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         try:
-            if fields and fields[0] == "stress" and len(fields) == 13:
-                window, side, device, drain, gate, source = fields[1:7]
-                values = [float(value) for value in fields[7:]]
-                stress[(window, side, device.lower())] = {
-                    "nodes": (cell_node(drain, side), cell_node(gate, side), cell_node(source, side)),
-                    "gs": values[0:2], "gd": values[2:4], "ds": values[4:6]}
+            if fields and fields[0] == "stress" and len(fields) in ROW_FIELDS:
+                pairs = ROW_FIELDS[len(fields)]
+                count = 3 if pairs == PAIRS else 4
+                window, side, device = fields[1:4]
+                nodes = tuple(cell_node(node, side) for node in fields[4:4 + count])
+                values = [float(value) for value in fields[4 + count:]]
+                row = {"nodes": nodes}
+                for index, pair in enumerate(pairs):
+                    row[pair] = values[2 * index:2 * index + 2]
+                stress[(window, side, device.lower())] = row
             elif fields and fields[0] == "input" and len(fields) == 5:
                 inputs[(fields[1], fields[2])] = (float(fields[3]), float(fields[4]))
             else:
                 raise ValueError("unknown line")
         except ValueError as error:
             raise DataError(f"{path}:{number}: {error}") from None
-    values = [v for row in stress.values() for pair in PAIRS for v in row[pair]]
+    values = [v for row in stress.values() for pair in PAIRS + BULK_PAIRS for v in row.get(pair, ())]
     values += [v for pair in inputs.values() for v in pair]
     if not np.all(np.isfinite(values)):
         raise DataError(f"{path}: a value is not a number")
@@ -75,8 +85,11 @@ def read_stress(path):
     return {"stress": stress, "input": inputs}
 
 
-def check_table(stress, devices, windows, sides=("p", "n")):
-    """Fail unless every window and side holds exactly the cell's devices on the cell's own nodes."""
+def check_table(stress, devices, windows, sides=("p", "n"), bulk=False):
+    """Fail unless every window and side holds exactly the cell's devices on the cell's own nodes.
+
+    A row without its bulk is compared on drain, gate and source, and fails when `bulk` is asked.
+    """
     for window in windows:
         for side in sides:
             found = {device: row for (w, s, device), row in stress.items() if w == window and s == side}
@@ -85,8 +98,18 @@ def check_table(stress, devices, windows, sides=("p", "n")):
             if missing or extra:
                 raise DataError(f"window {window} side {side}: missing {missing}, not in the cell {extra}")
             for device, nodes in devices.items():
-                if found[device]["nodes"] != nodes:
-                    raise DataError(f"{device}: deck has {found[device]['nodes']}, cell has {nodes}")
+                listed = found[device]["nodes"]
+                if bulk and len(listed) < 4:
+                    raise DataError(f"{device}: window {window} side {side} has no bulk pairs")
+                if listed != nodes[:len(listed)]:
+                    raise DataError(f"{device}: deck has {listed}, cell has {nodes[:len(listed)]}")
+
+
+def input_range(table, window, node):
+    """Lowest and highest value of a node that the deck lists under "input" in a window."""
+    if (window, node) not in table["input"]:
+        raise DataError(f"no input line for {node} in window {window}")
+    return table["input"][(window, node)]
 
 
 def worst_stress(stress, window):
@@ -95,7 +118,9 @@ def worst_stress(stress, window):
     for (w, side, device), row in stress.items():
         if w != window:
             continue
-        for pair in PAIRS:
+        for pair in PAIRS + BULK_PAIRS:
+            if pair not in row:
+                continue
             magnitude = max(abs(value) for value in row[pair])
             if worst is None or magnitude > worst[0]:
                 worst = (magnitude, side, device, pair)
