@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 UNITS = 15
-PHASES = ["valid", "code3", "code2", "code1", "code0", "irst", "cf2", "cf1", "half", "nsr", "nsm",
-          "nss", "cmpck", "toprst", "ffh", "ffs", "int", "smpt", "smp", "bit3", "bit2", "bit1", "bit0"]
+PHASES = ["ovl", "valid", "code3", "code2", "code1", "code0", "irst", "cf2", "cf1", "half", "nsr",
+          "nsm", "nss", "cmpck", "toprst", "ffh", "ffs", "int", "smpt", "smp", "bit3", "bit2", "bit1", "bit0"]
 SELECTS = ["a", "ab", "b", "bb"]
 
 # every adc_bridge output and every dac_bridge input of ctrl

@@ -65,7 +65,7 @@ xctrl VDDD VSSD CLK16 PD CMP SMP SMPB SMPT SMPTB INT INTB FFS FFSB FFH FFHB TOPR
 + CF2 CF2B IRST IRSTB PDA PDAB A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 AB1 AB2 AB3 AB4
 + AB5 AB6 AB7 AB8 AB9 AB10 AB11 AB12 AB13 AB14 AB15 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14
 + B15 BB1 BB2 BB3 BB4 BB5 BB6 BB7 BB8 BB9 BB10 BB11 BB12 BB13 BB14 BB15 CODE3 CODE2 CODE1 CODE0
-+ VALID ctrl
++ VALID OVL ctrl
 
 * next-stage gate loads, NMOS on each true line and PMOS on its complement
 .subckt gate_load G GB VDDD VSSD wn=1u wp=1u
@@ -142,7 +142,7 @@ xload_pda PDA PDAB VDDD VSSD gate_load wn=10u wp=10u
 + v(AB7) v(AB8) v(AB9) v(AB10) v(AB11) v(AB12) v(AB13) v(AB14) v(AB15) v(B1) v(B2) v(B3) v(B4)
 + v(B5) v(B6) v(B7) v(B8) v(B9) v(B10) v(B11) v(B12) v(B13) v(B14) v(B15) v(BB1) v(BB2) v(BB3)
 + v(BB4) v(BB5) v(BB6) v(BB7) v(BB8) v(BB9) v(BB10) v(BB11) v(BB12) v(BB13) v(BB14) v(BB15)
-+ v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID)
++ v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(OVL)
 
 .control
 set num_threads=1
@@ -150,8 +150,8 @@ tran 1n 6.6u
 rusage trantime tranpoints traniter
 
 * digital nodes for the post script
-eprvcd xctrl.d_pd xctrl.d_cmp xctrl.d_clk xctrl.d_valid xctrl.d_code3 xctrl.d_code2 xctrl.d_code1
-+ xctrl.d_code0 xctrl.d_irst xctrl.d_cf2 xctrl.d_cf1 xctrl.d_half xctrl.d_nsr xctrl.d_nsm
+eprvcd xctrl.d_pd xctrl.d_cmp xctrl.d_clk xctrl.d_ovl xctrl.d_valid xctrl.d_code3 xctrl.d_code2
++ xctrl.d_code1 xctrl.d_code0 xctrl.d_irst xctrl.d_cf2 xctrl.d_cf1 xctrl.d_half xctrl.d_nsr xctrl.d_nsm
 + xctrl.d_nss xctrl.d_cmpck xctrl.d_toprst xctrl.d_ffh xctrl.d_ffs xctrl.d_int xctrl.d_smpt
 + xctrl.d_smp xctrl.d_bit3 xctrl.d_bit2 xctrl.d_bit1 xctrl.d_bit0 xctrl.d_a1 xctrl.d_a2 xctrl.d_a3
 + xctrl.d_a4 xctrl.d_a5 xctrl.d_a6 xctrl.d_a7 xctrl.d_a8 xctrl.d_a9 xctrl.d_a10 xctrl.d_a11
@@ -329,7 +329,7 @@ else
 end
 let edge = -1
 meas tran edge when v(INT)=$&vh fall=1 td=$&t_release
-let position = 16.0
+let position = 15.5
 if edge < 0
   let missing = missing + 1
 else
@@ -428,7 +428,7 @@ else
 end
 let edge = -1
 meas tran edge when v(INT)=$&vh fall=4 td=$&t_release
-let position = 64.0
+let position = 63.5
 if edge < 0
   let missing = missing + 1
 else
@@ -530,7 +530,7 @@ foreach window 1 2 3
       let safe_errors = safe_errors + 1
     end
   end
-  foreach node CODE3 CODE2 CODE1 CODE0 VALID A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15
+  foreach node OVL CODE3 CODE2 CODE1 CODE0 VALID A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15
     let level = vecmax(v($node) * inside)
     if level > vh
       let safe_errors = safe_errors + 1

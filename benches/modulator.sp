@@ -15,7 +15,7 @@
 .options method=trap reltol=1e-3 rshunt=1e10 xtrtol=7 chgtol=1e-14 itl4=50
 
 xbench vdda vdig ibias refp refn cmref clk16 pd harness
-xdut inp inn clk16 pd ibias code3 code2 code1 code0 valid refp refn cmref vdda vdig 0 hacmon
+xdut inp inn clk16 pd ibias code3 code2 code1 code0 valid ovl refp refn cmref vdda vdig 0 hacmon
 
 * replica current source impedance
 rsrc inp inn 1meg
@@ -32,3 +32,4 @@ cload2 code2 0 20f
 cload1 code1 0 20f
 cload0 code0 0 20f
 cloadv valid 0 20f
+cloado ovl 0 20f

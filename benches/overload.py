@@ -1,72 +1,129 @@
-"""Bootstrap stress, input below ground and recovery after overloads of 1.5, 2 and 3 FS."""
+"""Recovery after 12 samples at 2 FS, detector resets, and bootstrap stress in the overload."""
 
+import csv
 from pathlib import Path
 
 import numpy as np
 
 from hacmon import bench, codes, model
-from hacmon.overload import rail_codes, recovery, sample_inputs
-from hacmon.stress import cell_devices, check_table, read_stress, worst_stress
+from hacmon.overload import codes_by_sample, recovery, recovery_figure, resets, sample_grid
+from hacmon.stress import PAIR_NAMES, cell_devices, check_table, read_stress, worst_stress
 from hacmon.spicedata import DataError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
-NAMES = ["code3", "code2", "code1", "code0", "valid", "inp", "inn"]
-
-# window name, overload start and return to -1 dBFS, in samples, as the deck drives them
-LEVELS = [("x1p5", 24, 36), ("x2", 72, 84), ("x3", 120, 132)]
-BASE = ("base", 8, 24)
+NAMES = ["code3", "code2", "code1", "code0", "valid", "ovl", "inp", "inn", "y1p", "y1n", "y2p", "y2n"]
 WINDOW = 16
-PAIR_NAMES = {"gs": "gate-source", "gd": "gate-drain", "ds": "drain-source"}
+
+# sequencer samples as the deck drives them: the first code, the 2 FS samples, the first back at 0.5 FS
+FIRST_CODE = 3
+OVERLOAD = (8, 20)
+
+# VALID rises at tick 6.5, the units stop tracking at 7.5, and the bottom plates of Cf1 and Cf2
+# sit on y1 and y2 from 0.5 to 2.0
+VALID_TICK = 6.5
+SAMPLING_TICK = 7.5
+STATE_TICK = 1.25
+
+
+def simulated_cell(folder):
+    """The bootstrap subcircuit of the netlist the run simulated, or the tree's cell without one."""
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        return ROOT / "cells" / "bootsw.sp"
+    lines = netlist.read_text().splitlines()
+    starts = [n for n, line in enumerate(lines) if line.lower().startswith(".subckt bootsw ")]
+    ends = [n for n, line in enumerate(lines) if line.lower().startswith(".ends bootsw")]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise DataError(f"{netlist}: no single bootsw subcircuit")
+    cell = folder / "bootsw_simulated.sp"
+    cell.write_text("\n".join(lines[starts[0]:ends[0] + 1]) + "\n")
+    return cell
+
+
+def differential(data, positive, negative, instants):
+    return np.interp(instants, data["time"], data[positive] - data[negative])
+
+
+def common_mode(data, positive, negative, instants):
+    return np.interp(instants, data["time"], (data[positive] + data[negative]) / 2)
+
+
+def check_inputs(inputs, first_code=FIRST_CODE, overload=OVERLOAD):
+    """Fail unless the 2 FS samples and only they lie above 1.5 FS."""
+    numbers = np.arange(len(inputs)) + first_code
+    inside = (numbers >= overload[0]) & (numbers < overload[1])
+    if len(inputs) <= overload[1] - first_code:
+        raise DataError(f"{len(inputs)} samples from the first code, the overload needs more")
+    if np.any(inputs[inside] < 1.5) or np.any(inputs[~inside] > 1.0):
+        raise DataError("the input is not at 2 FS in exactly the overload samples")
+
+
+def rises(levels):
+    """Low-to-high changes in a 0/1 series."""
+    levels = np.asarray(levels, dtype=bool)
+    return int(np.count_nonzero(levels[1:] & ~levels[:-1]))
+
+
+def write_states(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["sample", "time_s", "input_fs", "code", "ovl", "y1_fs", "y2_fs", "y1_cm_v", "y2_cm_v"])
+        writer.writerows(rows)
 
 
 def measure():
     folder = bench.run_folder()
+    vddd = bench.parameter("vddd")
+
+    # bootstrap stress over the 2 FS window
     table = read_stress(folder / "overload_stress.txt")
-    check_table(table["stress"], cell_devices(ROOT / "cells" / "bootsw.sp"),
-                [BASE[0]] + [name for name, _, _ in LEVELS])
+    check_table(table["stress"], cell_devices(simulated_cell(folder)), ["x2"], bulk=True)
+    worst, side, device, pair = worst_stress(table["stress"], "x2")
+    print(f"2 FS window: worst {PAIR_NAMES[pair]} {worst:.3f} V on {device} of side {side}")
+    figures = {"boot_worst_v": worst,
+               "inp_max_v": table["input"][("x2", "inp")][1],
+               "inn_min_v": table["input"][("x2", "inn")][0]}
 
+    # codes on the sample grid, RESET where a sample gave none
     data = read_wrdata(folder / "overload.dat", NAMES)
-    edges, found = codes.sample_codes(data, bench.parameter("vddd"), delay=0.75 * bench.TICK)
-    inputs = sample_inputs(data["time"], data["inp"] - data["inn"], edges, bench.SAMPLE) / bench.FULL_SCALE_V
-    ideal = model.run(model.Loop(), inputs)
+    edges, found = codes.sample_codes(data, vddd, delay=0.75 * bench.TICK)
+    found_codes = codes_by_sample(sample_grid(edges, bench.SAMPLE), found)
+    starts = edges[0] - VALID_TICK * bench.TICK + bench.SAMPLE * np.arange(len(found_codes))
+    if starts[-1] + SAMPLING_TICK * bench.TICK > data["time"][-1]:
+        raise DataError("the record ends before the last sampling instant")
 
-    def first_code(sample):
-        return int(np.searchsorted(edges, sample * bench.SAMPLE))
+    inputs = differential(data, "inp", "inn", starts + SAMPLING_TICK * bench.TICK) / bench.FULL_SCALE_V
+    check_inputs(inputs)
+    back = OVERLOAD[1] - FIRST_CODE
 
-    figures = {}
-    _, start, stop = BASE
-    first, last = first_code(start), first_code(stop)
-    if last - first < WINDOW:
-        raise DataError(f"{last - first} codes before the first overload, need {WINDOW}")
-    figures["base_err_pct_fs"] = 100 * (np.mean(codes.level(found[last - WINDOW:last]))
-                                        - np.mean(inputs[last - WINDOW:last]))
-    figures["base_input_fs"] = np.mean(inputs[last - WINDOW:last])
-    figures["boot_worst_base_v"] = worst_stress(table["stress"], BASE[0])[0]
+    # the transistor loop and the ideal loop with its detector on the same input samples
+    ideal_codes = model.run(model.Loop(), inputs)
+    recovered = recovery(found_codes, inputs, back, WINDOW)
+    ideal_recovered = recovery(ideal_codes, inputs, back, WINDOW)
+    figures["recover_samples"] = recovery_figure(found_codes, inputs, back, WINDOW)
+    figures["recovered"] = int(recovered is not None)
+    figures["ideal_recover_samples"] = recovery_figure(ideal_codes, inputs, back, WINDOW)
+    figures["ideal_recovered"] = int(ideal_recovered is not None)
+    figures["resets"] = resets(found_codes)
+    figures["ideal_resets"] = resets(ideal_codes)
 
-    for index, (name, start, stop) in enumerate(LEVELS):
-        worst, side, device, pair = worst_stress(table["stress"], name)
-        print(f"{name}: worst {PAIR_NAMES[pair]} {worst:.3f} V on {device} of side {side}")
-        figures[f"boot_worst_{name}_v"] = worst
-        lows = {node: table["input"][(name, node)][0] for node in ("inp", "inn")}
-        figures[f"inp_min_{name}_v"] = lows["inp"]
-        figures[f"inp_max_{name}_v"] = table["input"][(name, "inp")][1]
-        figures[f"inn_min_{name}_v"] = lows["inn"]
-        figures[f"below_ground_{name}"] = int(min(lows.values()) < 0)
+    # loop states once a sample, and OVL after each code
+    state_instants = starts + STATE_TICK * bench.TICK
+    y1 = differential(data, "y1p", "y1n", state_instants) / bench.FULL_SCALE_V
+    y2 = differential(data, "y2p", "y2n", state_instants) / bench.FULL_SCALE_V
+    y1_cm = common_mode(data, "y1p", "y1n", state_instants)
+    y2_cm = common_mode(data, "y2p", "y2n", state_instants)
+    ovl = np.interp(starts + SAMPLING_TICK * bench.TICK, data["time"], data["ovl"]) > vddd / 2
+    rows = [(n + FIRST_CODE, f"{state_instants[n]:.9e}", f"{inputs[n]:.5f}", int(found_codes[n]), int(ovl[n]),
+             f"{y1[n]:.5f}", f"{y2[n]:.5f}", f"{y1_cm[n]:.5f}", f"{y2_cm[n]:.5f}") for n in range(len(found_codes))]
+    write_states(folder / "overload_states.csv", rows)
 
-        overload = first_code(start)
-        figures[f"overload_input_{name}_fs"] = np.mean(inputs[overload + 2:first_code(stop)])
-        # an unrecovered run prints one more than the largest count its record could show
-        back = first_code(stop)
-        end = first_code(LEVELS[index + 1][1]) if index + 1 < len(LEVELS) else len(found)
-        given = end - WINDOW - back + 1
-        samples = recovery(found[:end], inputs[:end], back, WINDOW)
-        ideal_samples = recovery(ideal[:end], inputs[:end], back, WINDOW)
-        figures[f"recovered_{name}"] = int(samples is not None)
-        figures[f"recover_{name}_samples"] = samples if samples is not None else given
-        figures[f"ideal_recovered_{name}"] = int(ideal_samples is not None)
-        figures[f"ideal_recover_{name}_samples"] = ideal_samples if ideal_samples is not None else given
-        figures[f"rail_codes_{name}"] = rail_codes(found[end - WINDOW:end])
-        figures[f"ideal_rail_codes_{name}"] = rail_codes(ideal[end - WINDOW:end])
+    inside = slice(OVERLOAD[0] - FIRST_CODE, back)
+    figures["overload_input_fs"] = np.mean(inputs[inside])
+    figures["back_input_fs"] = np.mean(inputs[back:])
+    figures["y1_peak_fs"] = np.max(np.abs(y1))
+    figures["y2_peak_fs"] = np.max(np.abs(y2))
+    figures["ovl_rises"] = rises(ovl)
     figures["codes"] = len(found)
     return figures
 

@@ -7,7 +7,7 @@
 + AB1 AB2 AB3 AB4 AB5 AB6 AB7 AB8 AB9 AB10 AB11 AB12 AB13 AB14 AB15
 + B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15
 + BB1 BB2 BB3 BB4 BB5 BB6 BB7 BB8 BB9 BB10 BB11 BB12 BB13 BB14 BB15
-+ CODE3 CODE2 CODE1 CODE0 VALID
++ CODE3 CODE2 CODE1 CODE0 VALID OVL
 
 * logic
 * Every input has one threshold at half supply. Between two thresholds adc_bridge gives X at each
@@ -18,23 +18,23 @@
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hacmon_ctrl.vvp"] delay=100e-12
 ain [PD CMP CLK16] [d_pd d_cmp d_clk] ctrl_in
 alogic [d_pd d_cmp d_clk]
-+ [d_valid d_code3 d_code2 d_code1 d_code0 d_irst d_cf2 d_cf1 d_half d_nsr d_nsm d_nss d_cmpck
-+ d_toprst d_ffh d_ffs d_int d_smpt d_smp d_bit3 d_bit2 d_bit1 d_bit0
++ [d_ovl d_valid d_code3 d_code2 d_code1 d_code0 d_irst d_cf2 d_cf1 d_half d_nsr d_nsm d_nss
++ d_cmpck d_toprst d_ffh d_ffs d_int d_smpt d_smp d_bit3 d_bit2 d_bit1 d_bit0
 + d_ab15 d_ab14 d_ab13 d_ab12 d_ab11 d_ab10 d_ab9 d_ab8 d_ab7 d_ab6 d_ab5 d_ab4 d_ab3 d_ab2 d_ab1
 + d_a15 d_a14 d_a13 d_a12 d_a11 d_a10 d_a9 d_a8 d_a7 d_a6 d_a5 d_a4 d_a3 d_a2 d_a1
 + d_bb15 d_bb14 d_bb13 d_bb12 d_bb11 d_bb10 d_bb9 d_bb8 d_bb7 d_bb6 d_bb5 d_bb4 d_bb3 d_bb2 d_bb1
 + d_b15 d_b14 d_b13 d_b12 d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1]
 + ctrl_logic
 
-* phase lines and code outputs
-* The phase bridges' edges take 200 ps, like the kit cells' own. The code outputs drive pins, not
-* switch gates, so they come straight from the bridge.
+* phase lines, code and status outputs
+* The phase bridges' edges take 200 ps, like the kit cells' own. The code outputs and OVL drive pins,
+* not switch gates, so they come straight from the bridge.
 .model ctrl_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=200p t_fall=200p)
 aout
-+ [d_valid d_code3 d_code2 d_code1 d_code0 d_irst d_cf2 d_cf1 d_half d_nsr d_nsm d_nss d_cmpck
-+ d_toprst d_ffh d_ffs d_int d_smpt d_smp d_bit3 d_bit2 d_bit1 d_bit0]
-+ [VALID CODE3 CODE2 CODE1 CODE0 r_irst r_cf2 r_cf1 r_half r_nsr r_nsm r_nss r_cmpck r_toprst r_ffh
-+ r_ffs r_int r_smpt r_smp r_bit3 r_bit2 r_bit1 r_bit0]
++ [d_ovl d_valid d_code3 d_code2 d_code1 d_code0 d_irst d_cf2 d_cf1 d_half d_nsr d_nsm d_nss
++ d_cmpck d_toprst d_ffh d_ffs d_int d_smpt d_smp d_bit3 d_bit2 d_bit1 d_bit0]
++ [OVL VALID CODE3 CODE2 CODE1 CODE0 r_irst r_cf2 r_cf1 r_half r_nsr r_nsm r_nss r_cmpck r_toprst
++ r_ffh r_ffs r_int r_smpt r_smp r_bit3 r_bit2 r_bit1 r_bit0]
 + ctrl_out
 
 * DWA unit selects

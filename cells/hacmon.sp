@@ -1,7 +1,7 @@
 * hacmon modulator
 * Nets named like a corner parameter (vdd, vddd, vrefp, vrefn, vcm) are avoided here, because ngspice
 * renames such a net into a floating one where it meets a subcircuit of more than 101 ports.
-.subckt hacmon INP INN CLK16 PD IBIAS CODE3 CODE2 CODE1 CODE0 VALID REFP REFN CMREF VDDA VDIG VSSA
+.subckt hacmon INP INN CLK16 PD IBIAS CODE3 CODE2 CODE1 CODE0 VALID OVL REFP REFN CMREF VDDA VDIG VSSA
 
 * sense pair
 xsense INP INN CMREF VSSA sense
@@ -15,7 +15,7 @@ xctrl VDIG VSSA CLK16 PD CMP
 + AB1 AB2 AB3 AB4 AB5 AB6 AB7 AB8 AB9 AB10 AB11 AB12 AB13 AB14 AB15
 + B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15
 + BB1 BB2 BB3 BB4 BB5 BB6 BB7 BB8 BB9 BB10 BB11 BB12 BB13 BB14 BB15
-+ CODE3 CODE2 CODE1 CODE0 VALID ctrl
++ CODE3 CODE2 CODE1 CODE0 VALID OVL ctrl
 
 * bias
 xbias IBIAS VBP VBPC VBN VCMI PDA PDAB VDDA VSSA bias

@@ -5,14 +5,17 @@
 // without glitches on either edge. The SAR register steps on CMP, and the DWA pointer picks the
 // units that go to VREFP. PD resets every flop asynchronously, and after a two-flop synchronizer
 // the first three samples hold the integrators, the CMFB and the noise-shaping capacitors in reset.
+// After OVERLOAD_RUN end codes (0 or 15) in a row, the next sample is a reset sample exactly like
+// those of the wake window, with no VALID and no new code, and the count starts again. OVL is high
+// from the start of a reset sample until the first code that is not an end code, and PD clears it.
 //
 // The outputs are split in three ports because ngspice's Icarus shim passes at most 32 bits a port.
 // The 10 ps time precision lets the shim absorb the small step-backs of ngspice after an
 // asynchronous PD edge, which it reports as a time reversal error at 1 ps.
 //
 // in      = {PD, CMP, CLK16}
-// out     = {VALID, CODE[3:0], IRST, CF2, CF1, HALF, NSR, NSM, NSS, CMPCK, TOPRST, FFH, FFS, INT,
-//            SMPT, SMP, BIT[3:0]}, so BIT0 is out[0] and VALID is out[22]
+// out     = {OVL, VALID, CODE[3:0], IRST, CF2, CF1, HALF, NSR, NSM, NSS, CMPCK, TOPRST, FFH, FFS,
+//            INT, SMPT, SMP, BIT[3:0]}, so BIT0 is out[0], VALID is out[22] and OVL is out[23]
 // units_a = {AB15..AB1, A15..A1}, so A1 is units_a[0] and AB1 is units_a[15]
 // units_b = {BB15..BB1, B15..B1}, so B1 is units_b[0] and BB1 is units_b[15]
 // The unit switches take their gates straight from the bridges, so each select leaves the logic
@@ -20,7 +23,7 @@
 // turn-on edge, which keeps a unit off one reference before it reaches the other.
 module hacmon_ctrl (
   input  logic [2:0]  in,
-  output logic [22:0] out,
+  output logic [23:0] out,
   output logic [29:0] units_a,
   output logic [29:0] units_b
 );
@@ -145,6 +148,23 @@ module hacmon_ctrl (
   assign released   = release_sync[1];
   assign sample_end = run && (tick == 4'd15);
 
+  // overload detector
+  // The count takes the SAR result on the edge that ends tick 6, and a sample without a code (wake
+  // or reset) clears it. A run that reaches OVERLOAD_RUN calls a reset in the next sample.
+  localparam int OVERLOAD_RUN = 10;
+
+  logic [3:0] end_run, end_run_next;
+  logic       overload, overload_next;
+  logic       idle, end_code, code_done;
+
+  assign idle      = wake || overload;
+  assign end_code  = (sar == 4'd0) || (sar == 4'(UNITS));
+  assign code_done = run && (tick == 4'd6);
+
+  assign end_run_next  = !code_done       ? end_run :
+                         idle || !end_code ? 4'd0    : end_run + 4'd1;
+  assign overload_next = sample_end ? (end_run >= 4'(OVERLOAD_RUN)) : overload;
+
   assign run_next  = run | released;
   assign tick_next = run_next ? tick + 4'd1 : tick;
   assign sar_next  = run_next ? sar_step(tick_next, sar, cmp) : sar;
@@ -159,11 +179,15 @@ module hacmon_ctrl (
       tick         <= 4'd15;
       samples_done <= 2'd0;
       sar          <= MID_CODE;
+      end_run      <= 4'd0;
+      overload     <= 1'b0;
     end else begin
       run          <= run_next;
       tick         <= tick_next;
       samples_done <= samples_done_next;
       sar          <= sar_next;
+      end_run      <= end_run_next;
+      overload     <= overload_next;
     end
 
   // dual-edge phase outputs
@@ -173,11 +197,12 @@ module hacmon_ctrl (
 
   always_ff @(posedge clk or posedge pd)
     if (pd) phase_rise <= SAFE;
-    else    phase_rise <= schedule({tick_next, 1'b0}, run_next, wake_next, sar_next) ^ phase_fall;
+    else    phase_rise <= schedule({tick_next, 1'b0}, run_next, wake_next || overload_next, sar_next) ^
+                          phase_fall;
 
   always_ff @(negedge clk or posedge pd)
     if (pd) phase_fall <= '0;
-    else    phase_fall <= schedule({tick, 1'b1}, run, wake, sar) ^ phase_rise;
+    else    phase_fall <= schedule({tick, 1'b1}, run, idle, sar) ^ phase_rise;
 
   // code output and DWA on the falling edge
   logic [3:0]       code;
@@ -193,13 +218,24 @@ module hacmon_ctrl (
       pointer <= 4'd0;
       select  <= '0;
     end else if (run) begin
-      if (tick == 4'd6 && !wake)
+      if (tick == 4'd6 && !idle)
         code <= sar;
       if (tick == 4'd7) begin
         select  <= dwa_select(pointer, sar);
         pointer <= (pointer_sum >= 5'(UNITS)) ? 4'(pointer_sum - 5'(UNITS)) : 4'(pointer_sum);
       end
     end
+
+  // OVL holds from the reset sample through the end codes that follow it
+  logic ovl_hold, ovl;
+
+  always_ff @(negedge clk or posedge pd)
+    if (pd)
+      ovl_hold <= 1'b0;
+    else if (code_done)
+      ovl_hold <= overload || (ovl_hold && end_code);
+
+  assign ovl = overload || ovl_hold;
 
   // Unit A and B come from one select flop and its complement, gated by the DAC phase. Out of run
   // every B is high, so no unit bottom plate floats and none sits on both references.
@@ -211,7 +247,7 @@ module hacmon_ctrl (
   assign unit_a = select & {UNITS{phases[P_DAC]}};
   assign unit_b = ~select & {UNITS{phases[P_DAC] | ~run}};
 
-  assign out     = {phases[P_VALID], code, phases[P_IRST:0]};
+  assign out     = {ovl, phases[P_VALID], code, phases[P_IRST:0]};
   assign units_a = {~unit_a, unit_a};
   assign units_b = {~unit_b, unit_b};
 

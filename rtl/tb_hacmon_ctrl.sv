@@ -42,18 +42,20 @@ module ctrl_harness #(
   localparam real HALF_TICK_NS = 30.518;
   localparam int  UNITS        = 15;
   localparam int  WAKE_SAMPLES = 3;
+  localparam int  OVERLOAD_RUN = 10;
   localparam int  MAX_REPORTS  = 20;
 
   logic        clk = 1'b0;
   logic        pd;
   logic        cmp = 1'b0;
-  logic [22:0] out;
+  logic [23:0] out;
   logic [29:0] units_a, units_b;
   bit          finished = 1'b0;
 
   hacmon_ctrl dut (.in({pd, cmp, clk}), .out(out), .units_a(units_a), .units_b(units_b));
 
   // output names
+  wire        ovl     = out[23];
   wire        valid   = out[22];
   wire  [3:0] code    = out[21:18];
   wire        irst    = out[17];
@@ -97,10 +99,10 @@ module ctrl_harness #(
       $display("%m: t = %0.3f ns: %s", $realtime, what);
   endtask
 
-  function automatic int count_unknown(input logic [22:0] o, input logic [29:0] a,
+  function automatic int count_unknown(input logic [23:0] o, input logic [29:0] a,
                                        input logic [29:0] b);
     int n = 0;
-    for (int i = 0; i < 23; i++) if ($isunknown(o[i])) n++;
+    for (int i = 0; i < 24; i++) if ($isunknown(o[i])) n++;
     for (int i = 0; i < 30; i++) if ($isunknown(a[i])) n++;
     for (int i = 0; i < 30; i++) if ($isunknown(b[i])) n++;
     return n;
@@ -128,6 +130,7 @@ module ctrl_harness #(
     check_complements(where);
     if ({cf1, cf2} !== 2'b11) fail($sformatf("%s: CF1 CF2 = %b, expected 11", where, {cf1, cf2}));
     if (code !== 4'd0 || valid !== 1'b0) fail($sformatf("%s: CODE %b VALID %b", where, code, valid));
+    if (ovl !== 1'b0) fail($sformatf("%s: OVL %b", where, ovl));
   endtask
 
   // table windows in ticks
@@ -142,7 +145,36 @@ module ctrl_harness #(
     return n;
   endfunction
 
-  // test value of sample k: every code in both directions, past both ends, then pseudo-random
+  // Overload runs from sample 40, in test values: N - 1 end codes (no reset), N end codes of both
+  // kinds (one reset, then OVL falls on a mid code), and N end codes twice with a reset after each
+  // and OVL held between them. The SAR finds an end code in these two reset samples too, which
+  // must not count. End codes then run into the power-down test, so PD must clear OVL, and after
+  // the wake N - 1 end codes must give no reset.
+  localparam int  OVERLOAD_FROM = 40;
+  localparam real HIGH = 9.5, LOW = -9.5, MID = 0.5;
+
+  function automatic bit directed(input int k);
+    if (PD_PULSE_AT >= 0)
+      return k >= OVERLOAD_FROM && k < PD_PULSE_AT + WAKE_SAMPLES + OVERLOAD_RUN;
+    return k >= OVERLOAD_FROM && k < OVERLOAD_FROM + 2 * OVERLOAD_RUN + 3;
+  endfunction
+
+  function automatic real overload_value(input int k);
+    int n = OVERLOAD_RUN;
+    int i = k - OVERLOAD_FROM;
+    int j = k - PD_PULSE_AT;
+    if (PD_PULSE_AT >= 0 && j >= 0)
+      return (j >= WAKE_SAMPLES && j < WAKE_SAMPLES + n - 1) ? HIGH : MID;
+    if (i >= 1 && i < n) return HIGH;
+    if (i >= n + 1 && i <= 2 * n) return (i % 2 == 0) ? LOW : HIGH;
+    if (i >= 2 * n + 3 && i <= 3 * n + 3) return HIGH;
+    if (i >= 3 * n + 4 && i <= 4 * n + 4) return LOW;
+    if (i >= 4 * n + 5) return HIGH;
+    return MID;
+  endfunction
+
+  // test value of sample k: every code in both directions, past both ends, the overload runs, then
+  // pseudo-random
   logic [31:0] lfsr = SEED;
 
   task automatic next_test_value(input int k, output real s);
@@ -150,6 +182,8 @@ module ctrl_harness #(
       s = real'(k) - 9.5;
     end else if (k < 40) begin
       s = 9.5 - real'(k - 20);
+    end else if (directed(k)) begin
+      s = overload_value(k);
     end else begin
       lfsr = {lfsr[30:0], lfsr[31] ^ lfsr[21] ^ lfsr[1] ^ lfsr[0]};
       s = real'(lfsr % 2001) / 100.0 - 10.0;
@@ -159,7 +193,7 @@ module ctrl_harness #(
   // expected outputs at position pos (ticks) of a sample
   task automatic check_position(input int sample, input real pos, input int expect_code,
                                 input bit wake, input logic [3:0] shown_code,
-                                input logic [14:0] expect_select);
+                                input logic [14:0] expect_select, input bit expect_ovl);
     logic [3:0] expect_cdac;
     logic [3:0] bits;
     bit         e_smp, e_smpt, e_int, e_dac, e_ffs, e_ffh, e_toprst, e_half, e_cmpck, e_nss, e_nsm, e_nsr;
@@ -224,6 +258,7 @@ module ctrl_harness #(
     if (cf2    !== e_cf2)    fail($sformatf("%s: CF2 %b", where, cf2));
     if (irst   !== e_irst)   fail($sformatf("%s: IRST %b", where, irst));
     if (valid  !== e_valid)  fail($sformatf("%s: VALID %b", where, valid));
+    if (ovl    !== expect_ovl) fail($sformatf("%s: OVL %b", where, ovl));
     if (cdac   !== expect_cdac)
       fail($sformatf("%s: CDAC %b, expected %b", where, cdac, expect_cdac));
 
@@ -298,6 +333,8 @@ module ctrl_harness #(
 
   // one run from release: wake window, then conversions
   int usage [UNITS];
+  int resets_expected = 0;
+  int short_runs = 0;
 
   task automatic run_samples(input int first, input int count, inout int k);
     int         pointer = 0;
@@ -308,14 +345,23 @@ module ctrl_harness #(
     int         most, least;
     real        pos;
     bit         wake;
+    bit         reset = 1'b0;
+    bit         end_code;
+    bit         ovl_before = 1'b0;
+    bit         expect_ovl;
+    int         end_run = 0;
 
     foreach (usage[i]) usage[i] = 0;
 
+    // A reset sample is checked as a wake sample. OVL is high through it and falls at 6.5 of the
+    // first sample after it whose code is not an end code.
     for (int n = first; n < first + count; n++) begin
-      wake = (n < WAKE_SAMPLES);
+      wake = (n < WAKE_SAMPLES) || reset;
       next_test_value(k, s_now);
       k++;
       expect_code = flash(s_now);
+      end_code = (expect_code == 0) || (expect_code == UNITS);
+      if (reset) resets_expected++;
 
       select = '0;
       for (int j = 0; j < expect_code; j++) select[(pointer + j) % UNITS] = 1'b1;
@@ -325,9 +371,24 @@ module ctrl_harness #(
         else            @(negedge clk);
         #(HALF_TICK_NS / 2.0);
         pos = real'(h) / 2.0 + 0.25;
-        check_position(n, pos, expect_code, wake, shown_code, select);
+        if (reset)            expect_ovl = 1'b1;
+        else if (pos >= 6.5)  expect_ovl = ovl_before && end_code && !wake;
+        else                  expect_ovl = ovl_before;
+        check_position(n, pos, expect_code, wake, shown_code, select, expect_ovl);
         if (h == 14 && !wake) shown_code = 4'(expect_code);
       end
+
+      // detector reference
+      ovl_before = expect_ovl;
+      if (wake) begin
+        end_run = 0;
+      end else if (end_code) begin
+        end_run++;
+      end else begin
+        if (end_run == OVERLOAD_RUN - 1) short_runs++;
+        end_run = 0;
+      end
+      reset = !wake && (end_run >= OVERLOAD_RUN);
 
       for (int i = 0; i < UNITS; i++) usage[i] += select[i];
       total += expect_code;
@@ -389,10 +450,11 @@ module ctrl_harness #(
     end else begin
       run_samples(0, PD_PULSE_AT, k);
 
-      // power-down in mid conversion, then a second wake
+      // power-down in mid conversion with OVL high, then a second wake
       @(posedge clk);
       repeat (9) @(negedge clk);
       #7.1;
+      if (ovl !== 1'b1) fail($sformatf("OVL %b before the power-down test, expected 1", ovl));
       pd = 1'b1;
       #0.5;
       check_safe("PD in mid conversion");
@@ -405,6 +467,13 @@ module ctrl_harness #(
       await_start();
       run_samples(0, SAMPLES - PD_PULSE_AT, k);
     end
+
+    // the overload runs took place
+    if (PD_PULSE_AT >= 0 && (resets_expected < 3 || short_runs < 2))
+      fail($sformatf("%0d reset samples and %0d runs of N - 1 end codes, expected 3 and 2",
+                     resets_expected, short_runs));
+    if (PD_PULSE_AT < 0 && short_runs < 1)
+      fail($sformatf("%0d runs of N - 1 end codes, expected 1", short_runs));
 
     if (smpt_edges_checked < SAMPLES - 1)
       fail($sformatf("SMPT checked against SMP on %0d edges in %0d samples", smpt_edges_checked,

@@ -11,8 +11,12 @@ ctrl_cosim = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(ctrl_cosim)
 
 
+def figures_of(text):
+    return ctrl_cosim.bridge_figures(ctrl_cosim.read_vcd(text))
+
+
 def figures(case):
-    return ctrl_cosim.bridge_figures(ctrl_cosim.read_vcd((CASES / case).read_text()))
+    return figures_of((CASES / case).read_text())
 
 
 # run log
@@ -100,3 +104,10 @@ def test_printed_figures(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out.split("\n") == [
         "unknown_values = 49", "valid_intervals = 3", "valid_ticks_min = 8", "valid_ticks_max = 8",
         "seconds_per_sample = 20.08", ""]
+
+
+def test_record_without_the_status_output_fails():
+    text = (CASES / "ctrl_cosim_16_17.vcd").read_text()
+    text = text.replace("$var wire 1 w xctrl.d_ovl $end\n", "").replace("$dumpvars\n0w\n", "$dumpvars\n")
+    with pytest.raises(ctrl_cosim.LogError, match="missing"):
+        figures_of(text)
