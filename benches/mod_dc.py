@@ -1,8 +1,8 @@
-"""Half-scale mean code of the modulator against the voltage at its input."""
+"""Half-scale mean code of the modulator against its input at the sampling instant, with the window term."""
 
 import numpy as np
 
-from hacmon import bench, codes
+from hacmon import bench, codes, model
 from hacmon.spicedata import DataError, read_wrdata
 
 SETTLE = 32
@@ -10,23 +10,45 @@ COUNT = 128
 NAMES = ["code3", "code2", "code1", "code0", "valid", "inp", "inn", "y1p", "y1n", "y2p", "y2n"]
 
 
+def differential(data, positive, negative, instants):
+    return np.interp(instants, data["time"], data[positive] - data[negative]) / bench.FULL_SCALE_V
+
+
 def measure():
     data = read_wrdata(bench.run_folder() / "mod_dc.dat", NAMES)
     edges, found = codes.sample_codes(data, bench.parameter("vddd"), delay=0.75 * bench.TICK)
 
-    # input and integrator outputs averaged over the kept samples
-    if len(edges) < SETTLE + COUNT:
-        raise DataError(f"{len(edges)} codes, need {SETTLE + COUNT}")
-    window = (data["time"] >= edges[SETTLE] - bench.SAMPLE) & (data["time"] < edges[SETTLE + COUNT - 1])
-    input_fs = np.mean(data["inp"][window] - data["inn"][window]) / bench.FULL_SCALE_V
-    error = codes.mean_code_error(found, input_fs, SETTLE, COUNT)
+    # inputs and y1 where the units stop tracking, one reading past the window for y1
+    if len(edges) < SETTLE + COUNT + 1:
+        raise DataError(f"{len(edges)} codes, need {SETTLE + COUNT + 1}")
+    instants = edges[:SETTLE + COUNT + 1] + bench.SAMPLING_DELAY
+    if instants[-1] > data["time"][-1]:
+        raise DataError("the record ends before the sampling instant after the window")
+    u = differential(data, "inp", "inn", instants)
+    y1 = differential(data, "y1p", "y1n", instants)
+    y2 = differential(data, "y2p", "y2n", instants)
+    kept = slice(SETTLE, SETTLE + COUNT)
+    input_fs = np.mean(u[kept])
 
+    loop = model.Loop()
+    error = codes.mean_code_error(found, input_fs, SETTLE, COUNT)
+    window = codes.window_term(y1, SETTLE, COUNT, loop.c1)
+
+    # the pins' mean over each sample, which holds the units' pull as they start tracking
+    pins = (data["time"] >= edges[SETTLE] - bench.SAMPLE) & (data["time"] < edges[SETTLE + COUNT - 1])
+    pins_mean_fs = np.mean(data["inp"][pins] - data["inn"][pins]) / bench.FULL_SCALE_V
+
+    ideal = model.states(loop, u[:SETTLE + COUNT])
     return {
         "err_pct_fs": abs(error),
         "err_signed_pct_fs": error,
+        "window_pct_fs": window,
+        "err_corrected_pct_fs": error + window,
         "input_fs": input_fs,
-        "y1_mean_fs": np.mean(data["y1p"][window] - data["y1n"][window]) / bench.FULL_SCALE_V,
-        "y2_mean_fs": np.mean(data["y2p"][window] - data["y2n"][window]) / bench.FULL_SCALE_V,
+        "pins_mean_fs": pins_mean_fs,
+        "y1_mean_fs": np.mean(y1[kept]),
+        "y2_mean_fs": np.mean(y2[kept]),
+        "ideal_y2_mean_fs": np.mean(ideal["y2"][kept]),
         "codes": len(found),
     }
 
