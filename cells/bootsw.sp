@@ -70,6 +70,13 @@ xs15 IN g OUT15 vbb sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 cw_well vbb VDDA 45f ; estimated well junction
 
 * estimated wire loads
+* loads on the pull-down chain of x
+* xm and nx float whenever vbb rides on a high input. With only their junctions they jumped by
+* volts in one time step of the modulator runs (nx to 5.1 V at 2 FS on ss_cold) and stayed there,
+* because a few femtofarads fall below the solver's charge tolerance. 16 fF each holds them.
+xcxm xm VSSA cap_cmim w=3.215u l=3.215u ; 16 fF
+xcnx nx VSSA cap_cmim w=3.215u l=3.215u ; 16 fF
+
 cw_g g VSSA 10f ; estimated wire load
 cw_in IN VSSA 10f ; estimated wire load
 
