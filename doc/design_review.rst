@@ -1,8 +1,8 @@
 Plan review findings
 ====================
 
-The plan was reviewed before design work (R1 to R13) and again at the first landing (R14 to R23), each
-time by reviewers who worked concrete cases through it. Each finding below names the case that failed, how
+The plan was reviewed before design work (R1 to R13), at the first landing (R14 to R23) and at the
+corners landing (R24 to R29), each time by reviewers who worked concrete cases through it. Each finding below names the case that failed, how
 bad it was, what was done about it and the test or run that now covers it. "Not built yet" names the part
 that will carry the check, and that part stands in signoff/pending.
 
@@ -130,3 +130,33 @@ that will carry the check, and that part stands in signoff/pending.
      - minor
      - A copy of the sense pair at the bench's corner sets the replica current in the same run
      - ``mod_dc`` prints ``input_fs`` at every corner: 0.4983 to 0.4986 FS in the CI rehearsal with nsq extracted, the mean over each sample, which includes the units' pull on the pins as they start sampling (``doc/design_notes.md``, Half-scale error with the extracted core)
+   * - R24
+     - The bootstrap put 1.53 V across a device at ff_hot with a half-scale input, against the kit's 1.5 V rating for sg13_lv, with vbb about 0.22 V below ground; the bootsw bench read the P side only and paired vbb with PDA rather than with xxpd's gate
+     - breaks the device rating at ff_hot
+     - The boosted NMOS devices sit in an isolated p-well on vbb, ng is held at VDDA while tracking, a cascode takes the part of x above VDDA, xprot is 4u and xtop 0.3u (``doc/design_notes.md``, Boosted devices against the substrate, vbb below ground at the start of tracking, xprot and the x pull-down at 2 FS)
+     - ``bootsw`` drives both sides through the sense pair into their units at +-FS and 2 FS and reads all six terminal pairs of every device, bulk included, from one table checked against the cell: rows ``bootsw_vmax_dev`` (1.5 V, every corner) and ``bootsw_vmax_dev_2fs`` (1.5 V, ff_hot). ``overload`` prints the same table's worst over its 2 FS window (row ``overload_boot_stress``, ff_hot). ``held`` keeps held minus tracked under 0.05% FS (row ``held_charge``). vbb still dips 1 to 2 mV below ground as the DAC phase starts, which no junction or rating notices
+   * - R25
+     - After 12 samples at 2 FS the loop stayed at code 15 and then swung between codes 0 and 15 for 32 to 37 samples, because y1 and y2 rail at about 2 FS
+     - breaks function after an overload
+     - An overload detector in ctrl: ten end codes (0 or 15) in a row spend the next sample in reset as the wake window does and raise OVL until a code that is not an end code; the longest run of end codes that a legal input gives in the ideal loop is 7, with a0 or k 20% low (``scripts/overload_run.py``; ``doc/design_notes.md``, The loop swings between the end codes after an overload)
+     - ``overload`` on the extracted core, 12 samples at 2 FS back to 0.5 FS: row ``overload_recovery`` (16 samples, ff_hot and ss_cold). ``rtl/tb_hacmon_ctrl.sv`` checks that nine end codes give no reset, ten give exactly one, a mix of 0 and 15 counts, and OVL and its PD reset (``logic_bench``, ``logic_reset``). ``tests/test_overload_run.py`` covers the run-length search
+   * - R26
+     - halfscale took the pins' mean over whole samples as its reference, which holds the units' 17 mV kick, and a 128-code mean carries the first integrator's change over the window, so the circuit's own error of about 0.02% FS was hidden
+     - hides the circuit's DC error
+     - The reference is the input where the units stop tracking (tick 7.5), and the window term (y1 at the window's end - y1 at its start) / (c1 x 128) is printed with the error corrected by it (``doc/design_notes.md``, Half-scale error with the extracted core)
+     - ``mod_dc`` prints ``err_pct_fs`` against the sampled input, ``window_pct_fs``, ``err_corrected_pct_fs`` and ``pins_mean_fs`` at every corner; ``tests/test_codes.py`` recovers a planted integrator error from an ideal loop record through the window term. Not built yet: agree's 0 and -0.5 FS points (signoff/pending, agreement)
+   * - R27
+     - No transistor run resolves in-band error at the SNDR rows' level, the main_tt gap was put down to the in-loop coefficients on a record too short to tell, and the model has no distortion term
+     - the SNDR rows' margin is unknown
+     - The model takes the input path's polynomial from the held-charge bench at nine or more levels and nsq_loop's coefficients on the extracted core
+     - Not built yet: the model and its bench (signoff/pending, model)
+   * - R28
+     - R1's bound on y2's mean was wrong (the ideal loop gives u / 6, 0.083 FS at half scale); pd ran only at a zero input; ``make sim`` on a fresh clone failed at ``import gdstk``
+     - minor
+     - mod_dc compares y2 with the ideal loop on the same input; pd also at a full-scale replica current; ``make setup`` installs the project with its extras and is a prerequisite of ``make sim``, ``make test`` and .ci/run
+     - ``mod_dc`` prints ``y2_mean_fs`` and ``ideal_y2_mean_fs`` (0.109 against 0.083 FS at tt by ``signoff sim``); ``pd`` prints ``ianalog_zero_ua`` and ``ianalog_fullscale_ua`` and its row reads the worse; ``make sim`` ran to its end on a fresh clone with a new Python environment holding none of the project's packages and an empty HOME
+   * - R29
+     - The noise estimate's white part was integrated to ten times the loop's corner, a cut that a unit test locked in; with no cut the same arithmetic read 26.6 uVrms at tt
+     - the noise row's margin is unknown
+     - The charge through int1's integrating switches over Cs1 is read with no cut-off, kT/C is counted for the sampling phase, the sense pair adds its flicker under the half-scale current, and int2 and the quantizer are referred through the loop (``doc/design_notes.md``, Noise integrated to a hand-set cut-off)
+     - ``noise`` at every corner at 100 C prints each term; ``tests/test_noise.py`` holds a single-pole amplifier behind a switch into Cs to its closed form within 2%, and fails a sweep that stops before the density has fallen

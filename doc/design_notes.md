@@ -115,8 +115,30 @@ few hertz.
 at L 4u while the bias reference stayed at L 1u mismatched their Vsg, which pulled the output common mode
 150 mV low and slowed settling. Every PMOS current source now sits at L 4u and one current density.
 
-**Noise integrated to 10 GHz.** That counted the switches' thermal noise twice, since kT/C already holds it.
-The white part is now integrated to ten times the loop's half-power corner.
+**Noise integrated to a hand-set cut-off.** The noise bench read ota1's summing node in the integrating
+phase and integrated its white part to ten times the loop's half-power corner, because the sweep to 10 GHz
+gave 26.6 uVrms at tt and 27.1 at ss_hot. The summing node's noise reaches the units only up to the
+switch-and-Cs pole, so neither figure was the charge error. The bench now reads the charge through int1's
+integrating switches over Cs1 and integrates its white part over the whole sweep to 100 GHz with no cut. The
+post script fails if the density at the sweep's end is not under 1e-3 of its flat level, or if a 1/f^2 tail
+past the end would hold more than 1% of the integral. The integrating phase's switch noise is now in the read
+charge, so kT/C is counted for the sampling phase only (9.0 uVrms at tt). Of the 11.56 uVrms of white charge
+noise at tt, ota1 gives 9.56, the integrating switches 5.69 and the unit bottom switches 3.16 (a hand run with
+per-device .noise output). The sense pair's thermal noise is part of the sampling kT/C, so we add only its
+flicker under the 14.8 uA half-scale current (1.09 uVrms). int2 is referred to the input through
+z^-1 (1 - z^-1) and adds 1.10 uVrms, Cs2's sampling kT/C included. in_uvrms reads 17.12 at tt, 17.25 at ss_hot
+and ss_cold and 17.56 at ff_hot (signoff sim at 100 C, schematic with nsq extracted).
+
+**The top plates in the charge read-out.** A read of the voltage across the units alone gave 16.6 uVrms at tt
+instead of 17.1. The top plates carry 80 fF of estimated wiring and about 10 fF of switch junctions, and their
+charge also passes through the integrating switch and is lost when the top plate returns to VCMI. A spare
+int1, whose top plates and unit bottoms are driven by equal AC sources, reads this capacitance at each corner
+(90.4 fF), and the deck weights v(top) by 1 + Cpar/Cs1.
+
+**A bracket in the read-out.** The first unit sum subtracted only the first N-side unit, because a bracket was
+missing. The N side's bottom switches then seemed to stay flat to 3 GHz while the P side's fell from 30 MHz,
+which per-device .noise output showed. The two sides are symmetric, so a contribution that differs between
+them points at the read-out.
 
 **Node names in large subcircuits.** Inside a subcircuit of more than about 101 ports, ngspice turns a net
 that shares its name with a deck parameter (vdd, vddd, vrefp, vrefn, vcm) into a new floating net named like
@@ -138,8 +160,8 @@ sim. With every CMFB capacitor starting at 0 V (wake_discharged, ff_hot) the for
 
 **The quantizer in the noise estimate.** The noise bench now reads the extracted quantizer's top-plate,
 CDAC, CINT and CRES capacitances in the same run and adds their kT/C, shaped by NTF1 and referred to the
-input through Ctop/Cdac: 0.25 to 0.28 uVrms at 100 C, which moves in_uvrms by 0.002 to 0.003 uVrms (18.518 at
-tt, 18.979 at ss_hot and ss_cold, 18.590 at ff_hot, signoff sim). The first CDAC read-out took the current
+input through Ctop/Cdac: 0.25 to 0.28 uVrms at 100 C, which moves in_uvrms by about 0.002 uVrms (17.122 at
+tt, 17.246 at ss_hot and ss_cold, 17.563 at ff_hot with the charge read-out above, signoff sim). The first CDAC read-out took the current
 drawn from the driven VREFP source and got 1,069.5 fF at tt, because that current also charges every CDAC
 bottom plate's capacitance to substrate and the switch junctions; the top-plate term would have come out about
 36 times too low. The current into the held top plate gives the coupling alone, 176.9 fF against 171 fF drawn.
@@ -316,12 +338,13 @@ every corner.
 
 **Gate pull-down width.** Widening both xprot and xoff to 2u collapsed the gate faster, but xoff's leakage
 from the boosted gate tripled the tracking error at ff_hot (73 against 26 uV), because every leak from the
-boosted nodes is drawn from IN through 10 kOhm. Only xprot is 2u now. At 0.5u it had held 1.55 V at tt once
-xbot waited, and at 2u the largest device voltage is 1.48 V at tt and 1.53 V at ff_hot.
+boosted nodes is drawn from IN through 10 kOhm. Only xprot was widened then (2u), which left 1.48 V across it
+at tt and 1.53 V at ff_hot. Since ng is held at VDDA while tracking (below), xoff's leakage comes from VDDA and
+xprot is 4u.
 
 **Power-down leakage of the sequenced discharge.** The NOR that releases xbot sits with its output high
 in power-down, and its two NMOS devices leak. The two bootstraps draw 17.5 nA at ff_hot in power-down,
-against 9.5 nA before.
+against 9.5 nA before, and 19.5 nA with the isolated p-well and the ng pull-up below (bootsw bench, signoff sim).
 
 **No recovery from overload.** The overload bench at ff_hot holds -1 dBFS DC, with 12-sample overloads at
 1.5, 2 and 3 FS and 36 samples after each (signoff sim, nsq as its schematic without wire loads; its post run by hand on that record).
@@ -338,6 +361,44 @@ not built, and overload stays in signoff/pending.
 the units' kick adds to the DC drop, and reaches -0.35 V at 3 FS, where the differential input reaches only
 2.85 FS and INP 1.58 V, above VDDA. The bootstrap's worst device voltage is 1.54 V at -1 dBFS (xxpd,
 gate-source, with vbb about 0.22 V below ground), 1.58 V at 1.5 FS and 1.76 V at 3 FS (xprot, drain-source).
+
+**Boosted devices against the substrate.** Read with their bulk pairs, the sampling switches, xin and xxg put
+2.15 V between the boosted gate and the substrate at ff_hot within full scale, and 2.30 V at 2 FS, and xprot
+and xclamp saw the same from drain to bulk. These NMOS devices now sit in one isolated p-well tied to vbb, so
+they see at most the boost. The bulk now follows the input, so the switches lose their body effect and the
+on-resistance at ff_hot fell from 1,993 to 1,667 Ohm. The kit's isolbox model stopped the held bench's
+operating point at tt, ss_hot and ss_cold, so the well junction is carried as an estimated 45 fF to VDDA, and
+the cell needs a deep n-well when it is drawn.
+
+**vbb below ground at the start of tracking.** vbb fell 0.22 V below ground at every input. xbot released it
+when CK rose, and the boost capacitor then gave charge to the rising gate before xin closed. ng is now held at
+VDDA while tracking, which lifts the gate through xprot before the boost starts. A transmission gate that
+precharged vbb from IN was tried first and dropped, because it took its charge from the pin before the switches
+connected the units, and the low pin fell to -0.06 V at full scale. vbb still dips 0.8 to 1.8 mV below ground
+for about 2 ns as the DAC phase starts, where the unit bottom plates step by up to 0.6 V and couple through the
+off switches' junctions, and 78 to 87 mV at 2 FS, where the low pin itself goes to -0.10 V with the kick. Neither
+dip reaches a junction's turn-on or the device rating, and a wider xbot, which would remove the first, raises the
+tracking error.
+
+**xprot and the x pull-down at 2 FS.** At 2 FS on ff_hot, xprot held 1.60 V drain to source, because ng fell
+ahead of the heavily loaded gate, and x reached vb while vbb still sat on the 1.2 V input, 1.69 V above CK on
+the pull-down. With ng at VDDA while tracking, xprot at 4u and a cascode with its gate on VDDA taking the part
+of x above VDDA, the worst pair at 2 FS on ff_hot is 1.43 V. At tt and ss_cold a 2 FS input still puts 1.52 and
+1.56 V across xprot. xprot at 6u with xoff at 0.3u gave 1.50 V at ss_cold but raised the on-resistance, so it
+was not taken, and the rating is held at 2 FS at ff_hot only.
+
+**Collapse pulling vbb below ground.** With xtop at 1u, the collapsing gate pulled vb down through xtop, and
+once xin opened vbb followed it to 9 mV (ff_hot) and 37 mV (ss_cold) below ground on the low side at -FS. xtop
+is now 0.3u and xchg 2u, so little charge follows the gate and vb stays near VDDA. The gate still settles within
+2 ns at ff_hot and 4 ns at ss_cold. Widening xbot did not help, and its leakage raised the tracking error at
+ff_hot to 53 uV (2u) and 116 uV (4u).
+
+**Power-down edges in the bootstrap.** With xxpd next to vbb, the falling PDAB kicked vbb 6 to 13 mV below
+ground at power-down entry. With xngp1 next to VDDA, the rising PDA pushed the floating node between the two
+PMOS devices to 1.46 V across xngp2. xxpd now sits between the cascode and the CK device, and xngp1 next to ng.
+The bootsw bench then reads at most 1.29 V (tt), 1.26 V (ss_hot), 1.32 V (ss_cold) and 1.39 V (ff_hot) across
+any terminal pair within +-FS, and held minus tracked stays under 0.0003% FS at every corner (signoff sim of
+bootsw and held, schematic).
 
 ## Logic
 
