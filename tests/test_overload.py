@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +7,7 @@ from hacmon.model import RESET
 from hacmon.overload import (codes_by_sample, rail_codes, recovery, recovery_figure, resets, sample_grid,
                              sample_inputs)
 from hacmon.spicedata import DataError
+from post_runs import deck_name, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -56,9 +54,7 @@ def test_sample_inputs_average_each_sample():
 
 
 def test_post_fails_without_its_records(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDDD="1.2", PYTHONPATH=str(ROOT))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "overload.py")], env=environment,
-                            capture_output=True, text=True, cwd=ROOT)
+    result, _ = run_post("overload", tmp_path, vddd=1.2)
     assert result.returncode != 0
     assert "boot_worst" not in result.stdout
 
@@ -105,16 +101,6 @@ TICK = 1 / 16.384e6
 SAMPLE = 16 * TICK
 START = 0.6414e-6
 CELL = ROOT / "cells" / "bootsw.sp"
-PORT_NAMES = {"ck": "xdut.smp", "ckb": "xdut.smpb", "pda": "xdut.pda", "pdab": "xdut.pdab", "vdda": "vdda",
-              "vssa": "ground"}
-
-
-def deck_name(node, side):
-    if node == "in":
-        return f"in{side}"
-    if node.startswith("out"):
-        return f"xdut.u{side}{node[3:]}"
-    return PORT_NAMES.get(node, f"xdut.xboot{side}.{node}")
 
 
 def stress_table(changes=None, leave_out=None):
@@ -173,19 +159,15 @@ def overload_case(after):
     return sample_codes, inputs
 
 
-def run_post(folder, text_stress, text_record):
+def run_overload_post(folder, text_stress, text_record):
     (folder / "overload_stress.txt").write_text(text_stress)
     (folder / "overload.dat").write_text(text_record)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDDD="1.2", PYTHONPATH=str(ROOT))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "overload.py")], env=environment,
-                            capture_output=True, text=True, cwd=ROOT)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    return result, {name: float(value) for name, value in figures.items()}
+    return run_post("overload", folder, vddd=1.2)
 
 
 def test_post_counts_recovery_and_resets(tmp_path):
     sample_codes, inputs = overload_case([15] * 5 + [11] * 29)
-    result, figures = run_post(tmp_path, stress_table(), record(sample_codes, inputs, resets=[19]))
+    result, figures = run_overload_post(tmp_path, stress_table(), record(sample_codes, inputs, resets=[19]))
     assert result.returncode == 0, result.stderr
     # the window from sample 24 still holds a 15, 3.3% FS off
     assert figures["recover_samples"] == 5
@@ -203,7 +185,7 @@ def test_post_counts_recovery_and_resets(tmp_path):
 
 def test_post_an_unrecovered_loop_prints_above_the_limit(tmp_path):
     sample_codes, inputs = overload_case(([15] * 6 + [0] * 6) * 2 + [15] * 6 + [0] * 4)
-    result, figures = run_post(tmp_path, stress_table(), record(sample_codes, inputs, resets=[19]))
+    result, figures = run_overload_post(tmp_path, stress_table(), record(sample_codes, inputs, resets=[19]))
     assert result.returncode == 0, result.stderr
     # 34 codes after the input returns: the last window starts 18 samples in
     assert figures["recovered"] == 0
@@ -216,7 +198,7 @@ def test_post_picks_the_worst_device_in_either_order(tmp_path, order):
     # the bulk pairs of every row sit at 0.4 V
     changes = dict(picks[i] for i in order)
     sample_codes, inputs = overload_case([11] * 34)
-    result, figures = run_post(tmp_path, stress_table(changes), record(sample_codes, inputs, resets=[19]))
+    result, figures = run_overload_post(tmp_path, stress_table(changes), record(sample_codes, inputs, resets=[19]))
     assert result.returncode == 0, result.stderr
     assert figures["boot_worst_v"] == pytest.approx(1.56)
     assert figures["inn_min_v"] == pytest.approx(-0.01)
@@ -229,14 +211,14 @@ def test_post_fails_on_a_table_without_the_bulk(tmp_path):
         fields = line.split()
         lines.append(" ".join(fields[:7] + fields[8:14]) if fields[0] == "stress" else line)
     sample_codes, inputs = overload_case([11] * 34)
-    result, _ = run_post(tmp_path, "\n".join(lines) + "\n", record(sample_codes, inputs, resets=[19]))
+    result, _ = run_overload_post(tmp_path, "\n".join(lines) + "\n", record(sample_codes, inputs, resets=[19]))
     assert result.returncode != 0
     assert "bulk" in result.stderr
 
 
 def test_post_fails_on_a_device_missing_from_the_table(tmp_path):
     sample_codes, inputs = overload_case([11] * 34)
-    result, _ = run_post(tmp_path, stress_table(leave_out=("n", "xoff")), record(sample_codes, inputs, resets=[19]))
+    result, _ = run_overload_post(tmp_path, stress_table(leave_out=("n", "xoff")), record(sample_codes, inputs, resets=[19]))
     assert result.returncode != 0
     assert "recover_samples" not in result.stdout
 
@@ -244,14 +226,14 @@ def test_post_fails_on_a_device_missing_from_the_table(tmp_path):
 def test_post_fails_when_the_overload_is_not_where_the_deck_puts_it(tmp_path):
     sample_codes, inputs = overload_case([11] * 34)
     inputs[19] = inputs[3]
-    result, _ = run_post(tmp_path, stress_table(), record(sample_codes, inputs, resets=[19]))
+    result, _ = run_overload_post(tmp_path, stress_table(), record(sample_codes, inputs, resets=[19]))
     assert result.returncode != 0
     assert "2 FS" in result.stderr
 
 
 def test_post_fails_on_a_garbled_record(tmp_path):
     text = (ROOT / "tests" / "cases" / "overload_garbled.dat").read_text()
-    result, _ = run_post(tmp_path, stress_table(), text)
+    result, _ = run_overload_post(tmp_path, stress_table(), text)
     assert result.returncode != 0
     assert "recover_samples" not in result.stdout
 

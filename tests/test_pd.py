@@ -1,14 +1,8 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from hacmon import currents
-
-ROOT = Path(__file__).resolve().parents[1]
+from post_runs import run_post
 
 
 def write_run(folder, vdda_zero, vdda_full, full_scale_v=0.6):
@@ -25,21 +19,15 @@ def write_run(folder, vdda_zero, vdda_full, full_scale_v=0.6):
     np.savetxt(folder / "pd_input.dat", np.column_stack([time, inp, time, inn]))
 
 
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "pd.py")], env=environment,
-                            capture_output=True, text=True, cwd=ROOT)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
+def run_pd_post(folder):
+    result, figures = run_post("pd", folder)
     return result.returncode, figures
 
 
 @pytest.mark.parametrize("zero, full", [(0.4e-6, 0.7e-6), (0.7e-6, 0.4e-6)])
 def test_row_reads_the_worse_window(tmp_path, zero, full):
     write_run(tmp_path, zero, full)
-    code, figures = run_post(tmp_path)
+    code, figures = run_pd_post(tmp_path)
     assert code == 0
     # 0.15 uA of references on top of VDDA in either window
     assert figures["ianalog_ua"] == pytest.approx(1e6 * max(zero, full) + 0.15, abs=1e-3)
@@ -50,12 +38,12 @@ def test_row_reads_the_worse_window(tmp_path, zero, full):
 
 def test_half_scale_in_the_full_scale_window_fails(tmp_path):
     write_run(tmp_path, 0.4e-6, 0.7e-6, full_scale_v=0.3)
-    code, figures = run_post(tmp_path)
+    code, figures = run_pd_post(tmp_path)
     assert code != 0 and "ianalog_ua" not in figures
 
 
 def test_missing_input_record_fails(tmp_path):
     write_run(tmp_path, 0.4e-6, 0.7e-6)
     (tmp_path / "pd_input.dat").unlink()
-    code, figures = run_post(tmp_path)
+    code, figures = run_pd_post(tmp_path)
     assert code != 0 and not figures

@@ -1,26 +1,14 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from hacmon.stress import cell_devices, cell_node, check_table, input_range, read_stress, worst_stress
 from hacmon.spicedata import DataError
+from post_runs import deck_name, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CELL = ROOT / "cells" / "bootsw.sp"
-DECK_NAMES = {"ck": "xdut.smp", "ckb": "xdut.smpb", "pda": "xdut.pda", "pdab": "xdut.pdab", "vdda": "vdda",
-              "vssa": "ground"}
-
-
-def deck_name(node, side):
-    if node == "in":
-        return f"in{side}"
-    if node.startswith("out"):
-        return f"xdut.u{side}{node[3:]}"
-    return DECK_NAMES.get(node, f"xdut.xboot{side}.{node}")
 
 
 THREE = (0.1, -0.1, 0.2, -0.2, 0.3, -0.3)
@@ -178,15 +166,7 @@ def test_garbled_bulk_table_fails(tmp_path):
 
 
 def run_bootsw_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "bootsw.py")], env=environment,
-                            capture_output=True, text=True, cwd=ROOT)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
+    return run_post("bootsw", folder)
 
 
 def test_bootsw_post_names_the_worst_pair(tmp_path):
