@@ -19,7 +19,7 @@ that will carry the check, and that part stands in signoff/pending.
      - CDAC code during top-plate sampling not fixed; a SAR reset to 0000 moves every threshold by 8 LSB and parks y2 near +0.63 FS
      - breaks function
      - CDAC held at 1000 while the top plate samples; SAR register resets to 1000
-     - ``rtl/tb_hacmon_ctrl.sv`` asserts BIT = 1000 whenever TOPRST is high; ``mod_dc`` prints ``y2_mean_fs`` at each corner where its transient completes (see the README for which)
+     - ``rtl/tb_hacmon_ctrl.sv`` asserts BIT = 1000 whenever TOPRST is high; ``mod_dc`` prints ``y2_mean_fs`` beside the ideal loop's ``ideal_y2_mean_fs`` on the same input at every corner (R28)
    * - R2
      - Filtering only the 256 kept codes puts the sinc3 start-up into the sine fit (11 to 42 dB on ideal codes)
      - breaks main_tt
@@ -29,7 +29,7 @@ that will carry the check, and that part stands in signoff/pending.
      - A plain in-band integral of the integrating-phase .noise reads ota1 white noise about 2x low
      - costs margin
      - White part folded past the loop bandwidth and divided by OSR, flicker integrated in band
-     - ``tests/test_noise.py`` known answers for both parts; ``noise`` bench prints each term
+     - ``tests/test_noise.py`` known answers for both parts; ``noise`` bench prints each term; the white part is now read as charge with no cut-off (R29)
    * - R4
      - k = 3.2 meets the 20% drift case with no room; k = 3.9 diverges
      - costs margin
@@ -64,7 +64,7 @@ that will carry the check, and that part stands in signoff/pending.
      - Far overload stresses the bootstrap devices and can pull INN below ground
      - minor
      - Absolute maximum input current in the datasheet
-     - ``bootsw`` bench prints the largest device voltage at ff_hot. ``overload`` at ff_hot (1.5, 2 and 3 FS for 12 samples each, then -1 dBFS) prints the worst bootstrap device voltage (1.54 V at -1 dBFS, 1.76 V at 3 FS), the lowest INN (below ground from 1.5 FS, -0.35 V at 3 FS) and the samples to recover: the transistor loop did not recover within 36 samples after any of them and swings between codes 0 and 15, where the ideal loop recovers (``doc/design_notes.md``, No recovery from overload; signoff sim, no row, so CI does not run it). Open in signoff/pending (overload)
+     - ``bootsw`` reads every device's terminal pairs on both sides at +-FS and 2 FS (R24). ``overload`` on the extracted core at ff_hot and ss_cold, 12 samples at 2 FS back to 0.5 FS, prints the worst bootstrap pair over the 2 FS window, the lowest INN (-0.104 V at ff_hot) and the samples to recover (8 at both corners with the overload detector of R25, CI rehearsal of 56009f5); the first version, at -1 dBFS with 1.5, 2 and 3 FS and no detector, did not recover within 36 samples (``doc/design_notes.md``, The loop swings between the end codes after an overload)
    * - R11
      - Full-modulator samples could cost 15 to 30 s each and push CI past its time
      - breaks agreement and CI
@@ -84,7 +84,7 @@ that will carry the check, and that part stands in signoff/pending.
      - A modulator sample cost 16.3 s of one ngspice thread, about 400 CPU-minutes for the rows' 1,500 samples against CI's 120 minutes on a machine that may have 2 cores
      - breaks CI
      - Unit selects straight from the logic's bridges (150 PSP instances fewer), an XSPICE square clock whose corners do not cut the step, 100 ps from a logic input event to its outputs, the wake record cut to 16 samples past its limit (``doc/design_notes.md``, Simulation time per sample)
-     - ``make speed`` prints seconds, time points and Newton iterations a sample and the PSP instance count; ``make sim`` prints the same for the half-scale record; ``.ci/run`` prints the CPU minutes of the whole run; ``mod_sine`` is back in ``signoff/hacmon.toml``. Still open (signoff/pending, budget): with nsq extracted, ``make speed`` gives 9.54 s a sample (599 points, 2,556 iterations, 401 PSP instances) against 8 s, and the CI rehearsal took 307.3 CPU minutes against 240 (``doc/design_notes.md``, Where the time points of a sample go, Trials against the 8 s budget)
+     - ``make speed`` prints seconds, time points and Newton iterations a sample and the PSP instance count; ``make sim`` prints the same for the half-scale record; ``.ci/run`` prints the CPU minutes of the whole run; ``mod_sine`` is back in ``signoff/hacmon.toml``. ``make speed`` also prints PSP evaluations a sample, the budget's count. Still open (signoff/pending, budget): with nsq extracted and the repaired bootstrap, ``make speed`` gives 2,529 iterations on 407 PSP instances, 1.03 million PSP evaluations a sample against 0.8 million (7.59 s a sample on 2026-12-22, where the same counts took 9.54 s on 2026-12-21), while the CI rehearsal of 56009f5 took 161.1 CPU minutes, within 240, and 34.5 minutes on eight cores (``doc/design_notes.md``, Where the time points of a sample go, Trials against the 8 s budget)
    * - R15
      - ``make sim`` stopped at 65.34 us with 'timestep too small' at tt, and mod_dc and wake stopped the same way at ss_hot and ss_cold: the slow latch let both outputs fall through the buffers' threshold, and the NOR latch was set and reset at once
      - breaks halfscale and wakeup
@@ -114,7 +114,7 @@ that will carry the check, and that part stands in signoff/pending.
      - main_tt gave 64.87 dB where the same measurement of ideal codes gives at least 75 dB
      - hides a fault
      - ``mod_sine`` runs the ideal loop on its own input samples through the same measurement
-     - ``mod_sine`` prints ``ideal_sinad_db`` beside ``sinad_db``: 79.93 against 85.47 dB in the CI rehearsal with nsq extracted; the ideal loop with the coefficients ``nsq_loop`` measured gives 79.84 dB on the same input (``doc/design_notes.md``, main_tt against the ideal loop)
+     - ``mod_sine`` prints ``ideal_sinad_db`` beside ``sinad_db``: 79.93 against 85.47 dB in the CI rehearsal of 142e825 and 80.26 against 80.00 dB in that of 56009f5, both with nsq extracted; a 256-sample record moves by several dB with the quantization pattern, so the gap is not put down to the coefficients any more (R27; ``doc/design_notes.md``, main_tt against the ideal loop)
    * - R21
      - The comparator latch was slowed to 10.5 ns (17 ns at ss_hot), and with a small input its outputs' common mode fell through the next stage's threshold before it regenerated
      - breaks halfscale, costs margin
@@ -129,7 +129,7 @@ that will carry the check, and that part stands in signoff/pending.
      - mod_dc drove a fixed 15 uA, so the modulator saw 0.448 FS at ff_hot
      - minor
      - A copy of the sense pair at the bench's corner sets the replica current in the same run
-     - ``mod_dc`` prints ``input_fs`` at every corner: 0.4983 to 0.4986 FS in the CI rehearsal with nsq extracted, the mean over each sample, which includes the units' pull on the pins as they start sampling (``doc/design_notes.md``, Half-scale error with the extracted core)
+     - ``mod_dc`` prints ``input_fs`` at every corner, read where the units stop tracking (R26): 0.49996 to 0.50001 FS in the CI rehearsal of 56009f5, with the pins' mean over each sample, which includes the units' pull as they start tracking, as ``pins_mean_fs`` (0.4979 to 0.4983 FS)
    * - R24
      - The bootstrap put 1.53 V across a device at ff_hot with a half-scale input, against the kit's 1.5 V rating for sg13_lv, with vbb about 0.22 V below ground; the bootsw bench read the P side only and paired vbb with PDA rather than with xxpd's gate
      - breaks the device rating at ff_hot
@@ -149,7 +149,7 @@ that will carry the check, and that part stands in signoff/pending.
      - No transistor run resolves in-band error at the SNDR rows' level, the main_tt gap was put down to the in-loop coefficients on a record too short to tell, and the model has no distortion term
      - the SNDR rows' margin is unknown
      - The model takes the input path's polynomial from the held-charge bench at nine or more levels and nsq_loop's coefficients on the extracted core
-     - Not built yet: the model and its bench (signoff/pending, model)
+     - The design notes withdraw the coefficient explanation of the main_tt gap (main_tt against the ideal loop). Not built yet: the model and its bench (signoff/pending, model)
    * - R28
      - R1's bound on y2's mean was wrong (the ideal loop gives u / 6, 0.083 FS at half scale); pd ran only at a zero input; ``make sim`` on a fresh clone failed at ``import gdstk``
      - minor

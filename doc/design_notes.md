@@ -86,7 +86,11 @@ taken with other simulations on the machine). Baseline 557, 2,449, 399.
   vntol 100 uV on top, 620, 2,483 and 369, 11% less than that.
 None of these reaches 8 s a sample: `make speed` on the extracted core, run alone after the CI rehearsal, gives
 9.54 s a sample, and the best of the trials would take it to about 8.5 s. The decks keep the settings that
-every record has completed with, and the budget stays open.
+every record has completed with, and the budget stays open. The plan now keeps the budget as a count, PSP evaluations a sample
+(Newton iterations times PSP instances), at most 0.8 million at tt, because seconds move between machines. With
+the repaired bootstrap (407 PSP instances) `make speed` gives 2,529 iterations, 1.03 million evaluations and
+7.59 s a sample, run alone on 2026-12-22, and the CI rehearsal of that day took 161.1 CPU minutes where those of
+2026-12-21 took 307 to 310 with nearly the same counts.
 
 **'Timestep too small' in the modulator runs.** With gear the long runs stopped at 20 to 40 us at ss_hot
 and ff_hot, always 1 or 7 ns after a clock edge, inside a comparator reset or regeneration. Slower bridge
@@ -298,7 +302,12 @@ stand-in now swings to VDDA, as the comparator's output latch does, and at all f
 output, 16 ticks between VALID edges, A and B of a unit never high together and no error in the safe states. Its
 break-before-make dead time, counted from zero gate drive with no credit for the threshold, is -6 to -5 ps at a
 1.08 V logic supply (as at the locked ss corners) and 23 ps at 1.32 V, so the switches' thresholds carry the real
-dead time.
+dead time. The 1.54 V across a bootstrap device at ff, 100 C, 1.32 V with wcs passives was above the kit's
+1.5 V rating, which no row held then. With the repaired bootstrap (Input sampling) the bootsw bench reads
+1.29 V (ss, 0 C, 1.08 V, bcs), 1.14 V (ff, 100 C, 1.08 V, bcs), 1.38 V (ff, 100 C, 1.32 V, wcs) and 1.23 V
+(ss, 100 C, 1.08 V, bcs) across any terminal pair within +-FS, and held minus tracked stays under 0.0004% FS
+there (hand runs of `signoff sim` with a scratch configuration of the four crossings, schematic). The rows
+bootsw_vmax_dev and held_charge now hold both at the locked corners in every CI run.
 
 **Coefficients in the loop.** nsq_loop runs the whole modulator on a 0.7 FS sine at 31.25 kHz and fits the
 first trial's top plate over 65 conversions (samples 8 to 72): k a1 1.510, k a2 1.503 and k a0 0.746 at tt
@@ -309,22 +318,33 @@ bench gives a pair ratio of 4.12 to 4.17, and rho and a read 0.771 to 0.782 and 
 at the first strobe first gave k a2 1.88 and k a0 0.66 at tt, because the units' kick has not settled at the
 pins then (INN swings about 0.24 V below its level); u is read as the top plate samples it, when TOPRST opens.
 
-**main_tt against the ideal loop.** In the CI rehearsal with nsq extracted, mod_sine gave 79.93 dB where the
-ideal loop on the same input samples gives 85.47 dB. The ideal loop with the coefficients that nsq_loop measured
-in the running modulator (k a1 1.51, k a2 1.503, k a0 0.746, g 3.6, rho 0.776, a 0.238) gives 79.84 dB on
-that input (Python on the rehearsal's record, a hand run), so the gap is the loop's own coefficients and not a
-fault of the circuit. The figure of a 256-sample record also moves by several dB with the pattern of the
-quantization noise: the same ideal loop reads 84.4 dB with g = 3.6 alone and 87.5 dB with g = 3.0, and 78.4
-to 85.5 dB with its input taken half a tick to four ticks after VALID.
+**main_tt against the ideal loop.** In the CI rehearsal of 142e825 with nsq extracted, mod_sine gave 79.93 dB
+where the ideal loop on the same input samples gave 85.47 dB, and the ideal loop with the coefficients that
+nsq_loop measured in the running modulator (k a1 1.51, k a2 1.503, k a0 0.746, g 3.6, rho 0.776, a 0.238) gave
+79.84 dB on that input (Python on the rehearsal's record, a hand run). That was taken for the loop's own
+coefficients, but a 256-sample record cannot tell. Its figure moves by several dB with the pattern of the
+quantization noise: the same ideal loop reads 84.4 dB with g = 3.6 alone and 87.5 dB with g = 3.0, and 78.4 to
+85.5 dB with its input taken half a tick to four ticks after VALID. Over 32,768 samples the ideal loop gives
+104.0 dB in band with the in-loop coefficients and 104.4 dB with the plan's (the review of the corners landing),
+so the coefficients cost under 1 dB and the explanation is withdrawn. In the CI rehearsal of 56009f5 mod_sine
+gives 80.26 dB and the ideal loop 80.00 dB on its input samples. The SNDR rows rest on the model, which is not
+built yet.
 
-**Half-scale error with the extracted core.** With nsq extracted, halfscale reads 0.152, 0.383, 0.272 and
-0.139% FS (tt, ss_hot, ss_cold, ff_hot; CI rehearsal) against 0.066, 0.076, 0.031 and 0.049% FS on the
-schematic. The row compares the mean code with the mean voltage at the pins over each sample, and the units
-pull the pins 17 mV down when they start sampling, recovering over about 250 ns, so the mean reads 0.4985 FS
-at tt while the pins have settled at 0.5000 FS long before the units stop tracking; the mean code at tt is
-0.5000 FS. The same window's mean read 0.4993 FS on the schematic. At ss_hot the mean code is 0.5021 FS. A
-128-sample mean of a second-order loop also carries the integrators' states at the window's ends, about
-0.1% FS here.
+**Half-scale error with the extracted core.** With nsq extracted, halfscale first read 0.152, 0.383, 0.272 and
+0.139% FS (tt, ss_hot, ss_cold, ff_hot; CI rehearsal of 142e825) against 0.066, 0.076, 0.031 and 0.049% FS on the
+schematic core. Two parts of that figure were the measurement's. The row took as its reference the pins' mean
+over each sample, and the units pull the pins about 17 mV down as they start tracking and recover over about
+250 ns, long before they stop tracking at tick 7.5. That mean read 0.4983 to 0.4986 FS with the extracted core,
+0.15 to 0.17% FS below the input that the loop converts, against 0.4993 FS (0.07% FS low) on the schematic core.
+A 128-code mean also differs from the mean input by the first integrator's change over the window,
+(y1 at the end - y1 at the start) / (c1 x 128), which is a matter of where in its pattern the window ends and
+reaches about 0.2% FS. Read again at the sampling instant, the same records give 0.001, 0.209, 0.105 and 0.002% FS,
+with window terms of +0.015, -0.192, -0.088 and +0.014% FS, so the circuit's own error is +0.016 to +0.017% FS at
+every corner, and ss_hot and ss_cold read high because their windows happened to end on a y1 far from where they
+began. mod_dc now takes the input at the sampling instant as the row's reference and prints the window term and
+the corrected error beside it. With the repaired bootstrap and the overload detector the CI rehearsal of 56009f5
+gives 0.0005, 0.105, 0.100 and 0.004% FS, window terms of +0.015, -0.089, +0.116 and +0.012% FS, and a corrected
+error of +0.014 to +0.016% FS at every corner.
 
 ## Input sampling
 
@@ -346,21 +366,43 @@ xprot is 4u.
 in power-down, and its two NMOS devices leak. The two bootstraps draw 17.5 nA at ff_hot in power-down,
 against 9.5 nA before, and 19.5 nA with the isolated p-well and the ng pull-up below (bootsw bench, signoff sim).
 
-**No recovery from overload.** The overload bench at ff_hot holds -1 dBFS DC, with 12-sample overloads at
-1.5, 2 and 3 FS and 36 samples after each (signoff sim, nsq as its schematic without wire loads; its post run by hand on that record).
-After each overload the transistor loop does not come back within 36 samples: 14 to 16 of the last 16 codes
-are 15. A -1 dBFS DC is at the edge of the k = 3 loop even ideally (the ideal loop's 16-code means wander by
--6 to +3.5% FS there), so a hand run returned to 0.5 FS instead: the ideal loop, integrators clipped at
-0.8 FS, recovers in 11 samples and never reaches code 0 or 15, while the transistor loop swings between
-codes 0 and 15 for all 28 samples after 2 and 3 FS. A state driven outside its linear range that the ideal
-loop lacks is the suspect (ota2's output swing, or CRES charged by the huge residue); the cure a designer
-would expect, a detector of repeated end codes that resets the integrators as the wake-up window does, is
-not built, and overload stays in signoff/pending.
+**The loop swings between the end codes after an overload.** The first overload bench (-1 dBFS DC with
+12-sample overloads at 1.5, 2 and 3 FS) showed that the transistor loop did not come back within 36 samples of
+any of them, and a hand run back to 0.5 FS still swung between codes 0 and 15 for 28 samples, where the ideal
+loop clipped at 0.8 FS recovered in 11. y1 and y2 sat at the OTAs' rails, about 2 FS, during the overload, and
+the ideal loop clipped at 2 FS does the same, so the model now clips at 2.0 FS. ctrl now counts end codes (0 or
+15) in a row. After 10 of them it spends the next sample in reset exactly as in the wake window, and it raises
+OVL until the first code that is not an end code. scripts/overload_run.py sets the count: the longest run that a
+legal input gives in the ideal loop (DC up to -1 dBFS and -1 dBFS tones across the band, with the plan's and the
+in-loop coefficients and each coefficient 20% either way) is 7, with a0 or k 20% low, and 5 without drift, while
+every phase of a 12-sample overload against the count recovers within 9 samples at counts of 6 to 10. The
+overload bench (12 samples at 2 FS, back to 0.5 FS, nsq extracted) recovers in 8 samples at ff_hot and ss_cold
+(signoff sim), about 5.5 CPU minutes a corner.
 
-**Input and bootstrap stress under overload.** INN goes below ground already at 1.5 FS (-0.044 V), because
-the units' kick adds to the DC drop, and reaches -0.35 V at 3 FS, where the differential input reaches only
-2.85 FS and INP 1.58 V, above VDDA. The bootstrap's worst device voltage is 1.54 V at -1 dBFS (xxpd,
-gate-source, with vbb about 0.22 V below ground), 1.58 V at 1.5 FS and 1.76 V at 3 FS (xprot, drain-source).
+**A count of 11 missed a late overload.** y2 rails lower than y1 in the transistors (1.76 against 2.03 FS at
+ff_hot). When a reset falls a few samples before the input returns, the loop climbs again and the run of 15s
+after the return can be one code short of the count. With 14 samples at 2 FS at ff_hot and a count of 11 the
+loop never recovered (a scratch copy of the overload deck). The ideal loop with y2 clipped below y1 shows the
+same, and a count of 10 catches it for every overload length.
+
+**A 16-code mean is not always within 1% FS of a settled loop.** The mean code over a window differs from the
+mean input by y1's change across that window divided by the window length. At 0.5 FS y1 spans about 0.27 FS in
+the transistor loop, so one window can read 1.7% FS off with nothing wrong, and even the ideal loop puts 0.6% of
+its 16-code windows at 0.5 FS outside 1% FS. With 13 samples at 2 FS at ff_hot the loop was settled 9 samples
+after the return, but one later window read -1.66% FS and the figure became 18 (a scratch copy of the overload
+deck). The recovery row's figure can therefore depend on where its record ends.
+
+**Coefficient drift defeats the detector.** With c1, c2 or a2 20% high, the ideal loop swings in runs of end
+codes shorter than the count, mixed with other codes, and takes 55 samples to recover or never does (c1).
+Clipping the integrators at 0.8 FS does not cure c1 20% high either. The built loop's coefficients sit within
+2% of the plan's (nsq_loop), so this is a limit of the detector rather than a failure of the circuit.
+
+**Input and bootstrap stress under overload.** INN goes below ground with a 2 FS input, because the units' kick
+adds to the DC drop: -0.104 V at ff_hot and -0.091 V at ss_cold in the overload bench, with INP at 1.37 V. The
+first overload bench, on the old bootstrap, read its worst device voltage as 1.54 V at -1 dBFS (xxpd,
+gate-source, with vbb about 0.22 V below ground), 1.58 V at 1.5 FS and 1.76 V at 3 FS (xprot, drain-source),
+and INN reached -0.35 V at 3 FS. With the bootstrap below, the worst pair over the 2 FS window, bulk pairs
+included, is 1.41 V at ff_hot (xxc, gate-bulk) and 1.50 V at ss_cold (xprot, drain-source), signoff sim.
 
 **Boosted devices against the substrate.** Read with their bulk pairs, the sampling switches, xin and xxg put
 2.15 V between the boosted gate and the substrate at ff_hot within full scale, and 2.30 V at 2 FS, and xprot
@@ -396,9 +438,16 @@ ff_hot to 53 uV (2u) and 116 uV (4u).
 **Power-down edges in the bootstrap.** With xxpd next to vbb, the falling PDAB kicked vbb 6 to 13 mV below
 ground at power-down entry. With xngp1 next to VDDA, the rising PDA pushed the floating node between the two
 PMOS devices to 1.46 V across xngp2. xxpd now sits between the cascode and the CK device, and xngp1 next to ng.
-The bootsw bench then reads at most 1.29 V (tt), 1.26 V (ss_hot), 1.32 V (ss_cold) and 1.39 V (ff_hot) across
-any terminal pair within +-FS, and held minus tracked stays under 0.0003% FS at every corner (signoff sim of
-bootsw and held, schematic).
+
+**Floating nodes of the x pull-down.** In the first overload runs with the cascode, the node nx between xxpd
+and xxl jumped from 0.3 to 5.1 V in one 0.4 ns step at ss_cold and stayed near 2.65 V, and xm near 2.2 V, which
+the stress table read as 5.09 V on xxpd. Both nodes float whenever vbb rides on a high input, because xxl, xxpd
+and the cascode are then off, and with only their junctions, a few femtofarads, their charge lies below the
+solver's 1e-14 C tolerance. A scratch copy of the record with 2 fF on each still put nx at 2.16 V, while 16 fF
+kit MIMs on xm and nx kept them between 0 and 0.84 V. The cell now carries the two 16 fF MIMs. The bootsw bench
+then reads 1.28 V (tt), 1.25 V (ss_hot), 1.31 V (ss_cold) and 1.38 V (ff_hot) within +-FS and 1.41 V at 2 FS
+on ff_hot, held minus tracked stays under 0.0004% FS at every corner, and the tracking error rises from 3.8
+to 24 uV at ss_cold, where x now takes longer to pull the gate up (signoff sim of bootsw, held and overload).
 
 ## Logic
 
@@ -452,6 +501,10 @@ a second copy in the same deck, then as a second transient after `alterparam` an
 second d_cosim found Icarus with no ports and the run stopped, because Icarus through d_cosim serves one
 instance a process. wake_codes is now a command bench that runs its two decks as two ngspice processes on the
 corner's header and netlist.
+
+**ctrl_cosim checked INT against the old table.** INT has opened at tick 15.5 since the units were made to hold
+their references half a tick longer, but the ctrl_cosim deck still expected tick 16.0, so its edge error read
+30.2 ns. It now expects 15.5 and reads 0.36 ns at tt (signoff sim).
 
 ## Layout
 
