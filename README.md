@@ -15,8 +15,8 @@ loop is built with a quantizer gain of 3 rather than 4, which keeps a 20% drift 
 A spike beyond full scale drives both integrators to the OTAs' rails, about 2 FS, from where the loop would
 swing between its end codes for some 35 samples. The logic therefore counts end codes (0 or 15) in a row, and
 after ten it spends the next sample with both integrators and CINT in reset, as at wake-up, and raises OVL,
-which stays high until a code that is not an end code. No input within full scale gives more than seven end
-codes in a row in the ideal loop, even with a coefficient 20% off.
+which stays high until a code that is not an end code. No input up to -1 dBFS, DC or a tone in the band, gives
+more than seven end codes in a row in the ideal loop, even with a coefficient 20% off.
 
 ```
   i --> INP --+-- sense (2 x rppd 10 kOhm, centre on VCM)
