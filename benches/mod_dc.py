@@ -10,10 +10,6 @@ COUNT = 128
 NAMES = ["code3", "code2", "code1", "code0", "valid", "inp", "inn", "y1p", "y1n", "y2p", "y2n"]
 
 
-def differential(data, positive, negative, instants):
-    return np.interp(instants, data["time"], data[positive] - data[negative]) / bench.FULL_SCALE_V
-
-
 def measure():
     data = read_wrdata(bench.run_folder() / "mod_dc.dat", NAMES)
     edges, found = codes.sample_codes(data, bench.parameter("vddd"), delay=0.75 * bench.TICK)
@@ -24,9 +20,9 @@ def measure():
     instants = edges[:SETTLE + COUNT + 1] + bench.SAMPLING_DELAY
     if instants[-1] > data["time"][-1]:
         raise DataError("the record ends before the sampling instant after the window")
-    u = differential(data, "inp", "inn", instants)
-    y1 = differential(data, "y1p", "y1n", instants)
-    y2 = differential(data, "y2p", "y2n", instants)
+    u = codes.differential_fs(data, "inp", "inn", instants)
+    y1 = codes.differential_fs(data, "y1p", "y1n", instants)
+    y2 = codes.differential_fs(data, "y2p", "y2n", instants)
     kept = slice(SETTLE, SETTLE + COUNT)
     input_fs = np.mean(u[kept])
 

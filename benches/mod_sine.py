@@ -26,7 +26,7 @@ def measure():
     instants = edges[:SETTLE + COUNT] + bench.SAMPLING_DELAY
     if instants[-1] > data["time"][-1]:
         raise DataError("the record ends before the last sampling instant")
-    u = np.interp(instants, data["time"], data["inp"] - data["inn"]) / bench.FULL_SCALE_V
+    u = codes.differential_fs(data, "inp", "inn", instants)
     ideal = codes.level(model.run(model.Loop(), u))
     figures["ideal_sinad_db"] = sinad.sinad_db(ideal, rate, TONE_HZ, 16, SETTLE)
     figures["input_peak_fs"] = float(np.max(np.abs(u[SETTLE:])))

@@ -40,10 +40,6 @@ def simulated_cell(folder):
     return cell
 
 
-def differential(data, positive, negative, instants):
-    return np.interp(instants, data["time"], data[positive] - data[negative])
-
-
 def common_mode(data, positive, negative, instants):
     return np.interp(instants, data["time"], (data[positive] + data[negative]) / 2)
 
@@ -92,7 +88,7 @@ def measure():
     if starts[-1] + SAMPLING_TICK * bench.TICK > data["time"][-1]:
         raise DataError("the record ends before the last sampling instant")
 
-    inputs = differential(data, "inp", "inn", starts + SAMPLING_TICK * bench.TICK) / bench.FULL_SCALE_V
+    inputs = codes.differential_fs(data, "inp", "inn", starts + SAMPLING_TICK * bench.TICK)
     check_inputs(inputs)
     back = OVERLOAD[1] - FIRST_CODE
 
@@ -109,8 +105,8 @@ def measure():
 
     # loop states once a sample, and OVL after each code
     state_instants = starts + STATE_TICK * bench.TICK
-    y1 = differential(data, "y1p", "y1n", state_instants) / bench.FULL_SCALE_V
-    y2 = differential(data, "y2p", "y2n", state_instants) / bench.FULL_SCALE_V
+    y1 = codes.differential_fs(data, "y1p", "y1n", state_instants)
+    y2 = codes.differential_fs(data, "y2p", "y2n", state_instants)
     y1_cm = common_mode(data, "y1p", "y1n", state_instants)
     y2_cm = common_mode(data, "y2p", "y2n", state_instants)
     ovl = np.interp(starts + SAMPLING_TICK * bench.TICK, data["time"], data["ovl"]) > vddd / 2

@@ -14,6 +14,11 @@ def level(code):
     return (2.0 * code - (LEVELS - 1)) / (LEVELS - 1)
 
 
+
+def differential_fs(data, positive, negative, instants):
+    """A differential pair of a record at `instants`, in full-scale units."""
+    return np.interp(instants, data["time"], data[positive] - data[negative]) / FULL_SCALE_V
+
 def rising_edges(time, signal, threshold):
     """Times where `signal` crosses `threshold` upward, linearly interpolated."""
     above = signal > threshold

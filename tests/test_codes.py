@@ -124,3 +124,11 @@ def test_window_term_needs_the_reading_after_the_window():
         codes.window_term(np.zeros(160), 32, 128, 1.0)
     with pytest.raises(DataError):
         codes.window_term(np.full(161, np.nan), 32, 128, 1.0)
+
+
+def test_differential_fs_reads_the_pair_at_its_instants():
+    time = np.linspace(0, 1e-6, 11)
+    data = {"time": time, "p": 0.6 + 0.5e6 * time, "n": 0.6 - 0.1e6 * time}
+    # 0.6e6 V/s apart: 0.3 V, half of full scale, at 0.5 us; the pair in the other order reads negative
+    assert codes.differential_fs(data, "p", "n", [0.5e-6]) == pytest.approx([0.5])
+    assert codes.differential_fs(data, "n", "p", [0.25e-6, 1e-6]) == pytest.approx([-0.25, -1.0])
