@@ -2,20 +2,9 @@
 
 import numpy as np
 
-from hacmon.codes import level
+from hacmon.codes import LEVELS, level
 from hacmon.model import RESET
 from hacmon.spicedata import DataError
-
-
-def sample_inputs(time, differential, edges, period):
-    """Mean differential input over the sample before each code edge."""
-    values = []
-    for edge in edges:
-        inside = (time > edge - period) & (time <= edge)
-        if not np.any(inside):
-            raise DataError(f"no input point in the sample before {edge:.4g} s")
-        values.append(np.mean(differential[inside]))
-    return np.array(values)
 
 
 def sample_grid(edges, period, tolerance=0.05):
@@ -49,7 +38,7 @@ def _windows(codes, inputs_fs, first, window):
     codes, inputs_fs = np.asarray(codes), np.asarray(inputs_fs, dtype=float)
     if len(codes) != len(inputs_fs):
         raise DataError(f"{len(codes)} codes against {len(inputs_fs)} inputs")
-    if np.any((codes != RESET) & ((codes < 0) | (codes > 15))):
+    if np.any((codes != RESET) & ((codes < 0) | (codes >= LEVELS))):
         raise DataError("a code is out of range")
     present = np.nonzero(codes != RESET)[0]
     starts = [j for j in range(len(present) - window + 1) if present[j] >= first]
@@ -86,9 +75,3 @@ def recovery_figure(codes, inputs_fs, first, window=16, tolerance_pct=1.0):
         return samples
     present, starts = _windows(codes, inputs_fs, first, window)
     return int(present[starts[-1]] - first + 1)
-
-
-def rail_codes(codes, levels=16):
-    """Codes at either end of the range."""
-    codes = np.asarray(codes)
-    return int(np.count_nonzero((codes == 0) | (codes == levels - 1)))

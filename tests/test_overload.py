@@ -4,8 +4,7 @@ import numpy as np
 import pytest
 
 from hacmon.model import RESET
-from hacmon.overload import (codes_by_sample, rail_codes, recovery, recovery_figure, resets, sample_grid,
-                             sample_inputs)
+from hacmon.overload import codes_by_sample, recovery, recovery_figure, resets, sample_grid
 from hacmon.spicedata import DataError
 from post_runs import deck_name, run_post
 
@@ -31,26 +30,12 @@ def test_a_swing_between_end_codes_is_not_recovered():
     assert settled is not None and settled > 20
 
 
-def test_rail_codes_are_counted():
-    assert rail_codes([15, 0, 12, 15, 3, 14]) == 3
-    assert rail_codes([]) == 0
-
-
 def test_recovery_never_reached_and_short_record():
     assert recovery([15] * 20, [0.5] * 20, 0) is None
     with pytest.raises(DataError):
         recovery([14] * 20, [13 / 15] * 20, 8)
     with pytest.raises(DataError):
         recovery([14] * 20, [13 / 15] * 19, 0)
-
-
-def test_sample_inputs_average_each_sample():
-    time = np.linspace(0, 4e-6, 4001)
-    differential = np.where(time < 2e-6, 0.3, -0.6)
-    values = sample_inputs(time, differential, np.array([1e-6, 2e-6, 3e-6]), 1e-6)
-    assert values == pytest.approx([0.3, 0.3, -0.6], abs=1e-3)
-    with pytest.raises(DataError):
-        sample_inputs(time, differential, np.array([6e-6]), 1e-6)
 
 
 def test_post_fails_without_its_records(tmp_path):
