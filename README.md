@@ -41,7 +41,8 @@ more than seven end codes in a row in the ideal loop, even with a coefficient 20
 
 Figures from the whole `signoff run` of a CI rehearsal on a clean clone on 2026-12-22 (`bash .ci/run` with an
 empty HOME and the shared folder beside the clone, eight cores, commit 56009f5; a second rehearsal of commit
-fd7d751 gave the same figures in 33 minutes and 149.6 CPU minutes). Every block is simulated from
+fd7d751 gave the same figures in 33 minutes and 149.6 CPU minutes, and a third, of f8fed12, in 39.5 minutes
+and 186.6 CPU minutes). Every block is simulated from
 its schematic except the quantizer core nsq, which every deck simulates extracted from its layout (capacitance
 only); nominal matching. signoff/hacmon.toml ended SIGNOFF OPEN and signoff/nsq.toml SIGNOFF PASS, with
 all three planted faults caught. The model rows have no model behind them yet. The rows marked "own" are the
