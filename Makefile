@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hacmon.toml
 
-.PHONY: all setup gmid rtl layout sim speed mismatch main_tt test pytest signoff clean
+.PHONY: all setup gmid rtl layout sim speed mismatch main_tt drift test pytest signoff clean
 
 all: rtl
 
@@ -46,6 +46,10 @@ mismatch: setup
 # the 288-sample sine record at tt alone
 main_tt: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) mod_sine --corner tt
+
+# coefficient drift of the ideal loop, each coefficient 20% off alone, into build/drift
+drift: setup
+	$(PYTHON) scripts/drift.py --out build/drift/drift.csv
 
 test: pytest signoff
 

@@ -3,7 +3,7 @@
 import numpy as np
 
 from hacmon import bench, codes, model
-from hacmon.spicedata import DataError, read_wrdata
+from hacmon.spicedata import read_wrdata
 
 SETTLE = 32
 COUNT = 128
@@ -12,14 +12,9 @@ NAMES = ["code3", "code2", "code1", "code0", "valid", "inp", "inn", "y1p", "y1n"
 
 def measure():
     data = read_wrdata(bench.run_folder() / "mod_dc.dat", NAMES)
-    edges, found = codes.sample_codes(data, bench.parameter("vddd"), delay=0.75 * bench.TICK)
 
     # inputs and y1 where the units stop tracking, one reading past the window for y1
-    if len(edges) < SETTLE + COUNT + 1:
-        raise DataError(f"{len(edges)} codes, need {SETTLE + COUNT + 1}")
-    instants = edges[:SETTLE + COUNT + 1] + bench.SAMPLING_DELAY
-    if instants[-1] > data["time"][-1]:
-        raise DataError("the record ends before the sampling instant after the window")
+    found, instants = bench.sampled_codes(data, bench.parameter("vddd"), SETTLE + COUNT + 1)
     u = codes.differential_fs(data, "inp", "inn", instants)
     y1 = codes.differential_fs(data, "y1p", "y1n", instants)
     y2 = codes.differential_fs(data, "y2p", "y2n", instants)
@@ -31,6 +26,7 @@ def measure():
     window = codes.window_term(y1, SETTLE, COUNT, loop.c1)
 
     # the pins' mean over each sample, which holds the units' pull as they start tracking
+    edges = instants - bench.SAMPLING_DELAY
     pins = (data["time"] >= edges[SETTLE] - bench.SAMPLE) & (data["time"] < edges[SETTLE + COUNT - 1])
     pins_mean_fs = np.mean(data["inp"][pins] - data["inn"][pins]) / bench.FULL_SCALE_V
 

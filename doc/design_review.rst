@@ -34,7 +34,7 @@ that will carry the check, and that part stands in signoff/pending.
      - k = 3.2 meets the 20% drift case with no room; k = 3.9 diverges
      - costs margin
      - k = 3.0 (cu = 32C/45)
-     - Not built yet: the model's drift sweep. ``mod_sine`` on transistors at tt
+     - ``make drift`` (scripts/drift.py) moves each of c1, c2, a1, a2, a0, k, g, rho and a by 20% either way alone, from the plan's loop and from the loop as nsq_loop measured it, at -1 dBFS over seven tones from 0.5 to 6.3 kHz with the integrators clipped at 2.0 and at 0.8 FS: no detector reset, no run of more than 6 end codes, worst 107.7 dB in a flat 8 kHz band and 105.5 dB through the sinc3 decimator at 6.3 kHz, y1 at most 0.42 FS (model); ``tests/test_drift.py`` runs a short version. ``mod_sine`` on transistors at tt
    * - R5
      - Integrating window 9.5 to 16.0 let a 398 ns settling pass after the phase had closed
      - minor
@@ -104,7 +104,7 @@ that will carry the check, and that part stands in signoff/pending.
      - The quantizer coefficients came from benches that drive y1, y2 and both pairs from sources through 1 kOhm, which restores the gate charge
      - model inputs not this circuit's
      - The model takes k, g, rho and a as measured in the loop
-     - ``nsq_loop`` runs the whole modulator and prints k a1, k a2 and k a0 fitted from the top plate, the bounds on g that the loop's own decisions allow, and rho and a: 1.510, 1.503, 0.746, g 3.45 to 4.47, rho 0.776 and a 0.238 at tt, with g 3.53 to 3.85 at ss_cold and 3.42 to 3.74 at ff_hot against the cmp bench's pair ratio of 4.12 to 4.17 (signoff sim; no row, so CI does not run it). Not built yet: the model that takes them (signoff/pending, model)
+     - ``nsq_loop`` runs the whole modulator and prints k a1, k a2 and k a0 fitted from the top plate, the bounds on g that the loop's own decisions allow, and rho and a; the ``model`` bench runs it for 12 conversions on the extracted core at every corner and in each mismatch sample and hands them to the model: 1.489, 1.438, 0.727, g 1.57 to 4.00, rho 0.758 and a 0.251 at tt (signoff sim), against the cmp bench's pair ratio of 4.12 to 4.17. Over 65 conversions with the schematic core they read 1.510, 1.503, 0.746, g 3.45 to 4.47, rho 0.776 and a 0.238 at tt
    * - R19
      - Claims beyond what was run in the review table, the README and the comments
      - makes figures untrue
@@ -144,12 +144,12 @@ that will carry the check, and that part stands in signoff/pending.
      - halfscale took the pins' mean over whole samples as its reference, which holds the units' 17 mV kick, and a 128-code mean carries the first integrator's change over the window, so the circuit's own error of about 0.02% FS was hidden
      - hides the circuit's DC error
      - The reference is the input where the units stop tracking (tick 7.5), and the window term (y1 at the window's end - y1 at its start) / (c1 x 128) is printed with the error corrected by it (``doc/design_notes.md``, Half-scale error with the extracted core)
-     - ``mod_dc`` prints ``err_pct_fs`` against the sampled input, ``window_pct_fs``, ``err_corrected_pct_fs`` and ``pins_mean_fs`` at every corner; ``tests/test_codes.py`` recovers a planted integrator error from an ideal loop record through the window term. Not built yet: agree's 0 and -0.5 FS points (signoff/pending, agreement)
+     - ``mod_dc`` prints ``err_pct_fs`` against the sampled input, ``window_pct_fs``, ``err_corrected_pct_fs`` and ``pins_mean_fs`` at every corner; ``tests/test_codes.py`` recovers a planted integrator error from an ideal loop record through the window term. ``agree`` at tt runs 0 and -0.5 FS beside +0.5 FS, reads each input at the sampling instant and prints the window term and the corrected error at each point
    * - R27
      - No transistor run resolves in-band error at the SNDR rows' level, the main_tt gap was put down to the in-loop coefficients on a record too short to tell, and the model has no distortion term
      - the SNDR rows' margin is unknown
      - The model takes the input path's polynomial from the held-charge bench at nine or more levels and nsq_loop's coefficients on the extracted core
-     - The design notes withdraw the coefficient explanation of the main_tt gap (main_tt against the ideal loop). Not built yet: the model and its bench (signoff/pending, model)
+     - The ``model`` bench simulates every block at the corner (int1_loop, int2_loop, the capacitors and output swings, the noise deck at the corner's temperature, held_levels at nine levels from -FS to +FS, nsq_loop on the extracted core, mm_cmp, mm_dac), prints each parameter, the NTF and STF it used and the HD2 and HD3 that the fitted polynomial applies, and gives sndr_db through the sinc3 decimator at every corner and in eight mismatch samples at tt; a planted fault (tests/faults/dac_units_small.patch) moves sndr_db to 80.2 dB at ff_hot and is caught by the sndr row. ``tests/test_model_sqnr.py`` holds the k = 4, g = 0 loop's SQNR at -6 dBFS within 3 dB of the textbook figure; ``tests/test_modulator.py`` checks the model's NTF, noise, DWA and polynomial on known answers. The design notes withdraw the coefficient explanation of the main_tt gap (main_tt against the ideal loop)
    * - R28
      - R1's bound on y2's mean was wrong (the ideal loop gives u / 6, 0.083 FS at half scale); pd ran only at a zero input; ``make sim`` on a fresh clone failed at ``import gdstk``
      - minor

@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+from hacmon import codes
 from hacmon.spicedata import DataError
 
 TICK = 1 / 16.384e6
@@ -13,6 +14,17 @@ FULL_SCALE_V = 0.6
 
 # The units stop tracking at tick 7.5, one tick after VALID rises, and the loop converts the input there.
 SAMPLING_DELAY = 1.0 * TICK
+
+
+def sampled_codes(data, vddd, count):
+    """Every code of a record, and the instants where the units stop tracking in its first `count` samples."""
+    edges, found = codes.sample_codes(data, vddd, delay=0.75 * TICK)
+    if len(edges) < count:
+        raise DataError(f"{len(edges)} codes, need {count}")
+    instants = edges[:count] + SAMPLING_DELAY
+    if instants[-1] > data["time"][-1]:
+        raise DataError("the record ends before the sampling instant after the window")
+    return found, instants
 
 
 def run_folder():

@@ -310,13 +310,15 @@ there (hand runs of `signoff sim` with a scratch configuration of the four cross
 bootsw_vmax_dev and held_charge now hold both at the locked corners in every CI run.
 
 **Coefficients in the loop.** nsq_loop runs the whole modulator on a 0.7 FS sine at 31.25 kHz and fits the
-first trial's top plate over 65 conversions (samples 8 to 72): k a1 1.510, k a2 1.503 and k a0 0.746 at tt
-with a fit of 0.003 LSB rms, 1.443, 1.470 and 0.735 at ss_cold, 1.493, 1.482 and 0.747 at ff_hot, against the
-plan's 1.5, 1.5 and 0.75 (signoff sim, nsq as its schematic without wire loads). The loop's own decisions bound g to 3.45 to 4.47 at
-tt, 3.53 to 3.85 at ss_cold and 3.42 to 3.74 at ff_hot, with no decision outside its bound, where the cmp
-bench gives a pair ratio of 4.12 to 4.17, and rho and a read 0.771 to 0.782 and 0.237 to 0.240. Reading u
-at the first strobe first gave k a2 1.88 and k a0 0.66 at tt, because the units' kick has not settled at the
-pins then (INN swings about 0.24 V below its level); u is read as the top plate samples it, when TOPRST opens.
+first trial's top plate over its conversions. Over 65 conversions (samples 8 to 72) it gave k a1 1.510, k a2
+1.503 and k a0 0.746 at tt with a fit of 0.003 LSB rms, 1.443, 1.470 and 0.735 at ss_cold, 1.493, 1.482 and
+0.747 at ff_hot, against the plan's 1.5, 1.5 and 0.75 (signoff sim, nsq as its schematic without wire loads).
+The loop's own decisions bound g to 3.45 to 4.47 at tt, 3.53 to 3.85 at ss_cold and 3.42 to 3.74 at ff_hot,
+with no decision outside its bound, where the cmp bench gives a pair ratio of 4.12 to 4.17, and rho and a read
+0.771 to 0.782 and 0.237 to 0.240. Reading u at the first strobe first gave k a2 1.88 and k a0 0.66 at tt,
+because the units' kick has not settled at the pins then (INN swings about 0.24 V below its level); u is read
+as the top plate samples it, when TOPRST opens. The model bench now runs it for 12 conversions from 8 us
+(Model bench, below), and with nsq extracted it reads k a1 1.489, k a2 1.438 and k a0 0.727 at tt.
 
 **main_tt against the ideal loop.** In the CI rehearsal of 142e825 with nsq extracted, mod_sine gave 79.93 dB
 where the ideal loop on the same input samples gave 85.47 dB, and the ideal loop with the coefficients that
@@ -327,8 +329,11 @@ quantization noise: the same ideal loop reads 84.4 dB with g = 3.6 alone and 87.
 85.5 dB with its input taken half a tick to four ticks after VALID. Over 32,768 samples the ideal loop gives
 104.0 dB in band with the in-loop coefficients and 104.4 dB with the plan's (the review of the corners landing),
 so the coefficients cost under 1 dB and the explanation is withdrawn. In the CI rehearsal of 56009f5 mod_sine
-gives 80.26 dB and the ideal loop 80.00 dB on its input samples. The SNDR rows rest on the model, which is not
-built yet.
+gives 80.26 dB and the ideal loop 80.00 dB on its input samples. The SNDR rows rest on the model (Model, below):
+over 2^16 samples through the sinc3 decimator it gives 90.8 dB at tt with every block's own parameters and
+108.5 dB with the same parameters and no noise (105.6 dB in a flat band), so quantization, the coefficients and
+the input path's HD3 of -110 dBc sit far below the thermal noise (model, hand run on the tt parameters of
+`signoff sim`).
 
 **Half-scale error with the extracted core.** With nsq extracted, halfscale first read 0.152, 0.383, 0.272 and
 0.139% FS (tt, ss_hot, ss_cold, ff_hot; CI rehearsal of 142e825) against 0.066, 0.076, 0.031 and 0.049% FS on the
@@ -505,6 +510,85 @@ corner's header and netlist.
 **ctrl_cosim checked INT against the old table.** INT has opened at tick 15.5 since the units were made to hold
 their references half a tick longer, but the ctrl_cosim deck still expected tick 16.0, so its edge error read
 30.2 ns. It now expects 15.5 and reads 0.36 ns at tt (signoff sim).
+
+## Model
+
+**Model bench.** The model bench simulates the blocks at the corner or mismatch sample it runs at, fits the
+loop's parameters and runs the behavioural model (hacmon/modulator.py) at -1 dBFS through the sinc3 decimator.
+It takes each OTA's DC gain, feedback factor and unity-gain frequency from int1_loop and int2_loop, with the
+unsettled share as exp(-2 pi UGF x 457.8 ns) of a single pole (at most 4.5e-10, so int1_settle's six-sample
+transient is not worth its 40 s); c1 and c2 as the capacitors read by AC currents in model_integrators; the
+output swing from two operating points of each OTA overdriven by +-20 mV; every noise term of the noise bench
+at the corner's own temperature; the input polynomial from held_levels; k a1, k a2, k a0, rho, a and the LSB
+from nsq_loop; the comparator offset from mm_cmp; and each DAC unit from mm_dac. We take the quantizer's
+coefficients from 12 conversions of the running modulator. Over prefixes of a 65-conversion record at tt,
+every fitted coefficient stays within 1% of its full-record value from 12 conversions on, and the model moves
+by under 0.15 dB for any pair ratio from 0.7 to 6.0, so the wide bound on g that 12 conversions leave costs
+nothing. ota1's offset only moves the DC code, so it is left out to save 12 to 22 CPU-seconds a run.
+
+**Gain of the held bench.** The held-charge bench's source has 1 MOhm across the sense pair, which takes 2% off
+every level, so the fitted polynomial's gain reads 0.980 at tt, 0.978 at ss and 0.982 at ff, following the
+sense pair's resistance. That gain is the bench's, and taken into the model it made the agree bench's model
+means 2% of each input low. The model divides it out and keeps the fitted offset and curvature.
+
+**Held input at nine levels.** In a mismatch sample the held inputs first showed a pattern of about 100 uV
+across the levels. The cubic fit left 127 ppm of FS rms and put a false HD3 of -81 dB into the model, so tt
+sample 1 read 86.9 dB. The DAC step that reads each island's attenuation moves a different set of units at
+each level, and with mismatched units the plain mean of the bottom plates misweights that step by up to
+0.15%. We now use the mean of the nine attenuation readings at every level, which leaves a residual of 1.3 to
+1.6 ppm in both samples.
+
+**Held bench start at -FS.** At ss_cold the nine-level held deck first started at -FS, and its operating point
+stopped on 'timestep too small' at the bootstrap's node vb. It now starts at 0 and steps to -FS in the first
+DAC phase, as the held-charge bench does.
+
+**Cs2 read-out.** Driving Cs2 through its bottom-plate switches reads 259.1 fF at tt rather than 250.1 fF. The
+extra 9 fF is the switches' junctions, which never pass charge into Ci2. We drive the top plate through its
+sampling switch and read the current at the y1 side, so c2 reads 0.4999.
+
+**Comparator offset in the loop.** mm_cmp's two trip points are one comparator offset read through either
+pair: the 1x trip over the 4x trip is 3.95 to 4.03 in seven samples at ss_cold. In the loop the decisions place
+the offset 0.5 to 3 mV away from the bench's trip point, and with the offset taken as zero the pair-ratio bound
+of a mismatch sample came out negative. The pair ratio is therefore bounded together with an offset searched
+within +-8 mV of the trip point, and the model takes one comparator offset, from the 1x trip.
+
+**Decimator and spectrum.** The SNDR rows read the loop's codes through a sinc3 decimator by 64, built as the
+RTL will build it: three integrators at the modulator rate and three combs at the word rate, all on 22-bit
+registers (4 code bits plus 3 log2 64). The largest word, 15 x 64^3 = 3,932,160, fits in 22 bits, so every
+word is exact; the integrators wrap modulo 2^22 and the combs' differences undo the wrap. We take 1024 words
+(2^16 modulator samples plus 6 words of filter and loop start-up), which gives 15.6 Hz bins. The tone makes an
+odd number of cycles in the record and lies exactly on a bin, and a periodic Hann window then keeps the tone
+and each harmonic to three bins; its sidelobes fall 18 dB an octave, so a tone slightly off its bin would
+still leak nothing measurable. The signal is the tone's three bins, the two DC bins are left out, and every
+other bin up to 8 kHz, the word rate's Nyquist frequency, counts as noise and distortion. The tone sits near
+1 kHz, so its second and third harmonics lie in the band. Dynamic range is the SNDR of a -60 dBFS tone less
+its measured level.
+
+**The sinc3 reading is not a brick-wall figure.** The decimator's droop (-11.8 dB at 8 kHz) removes the
+shaped quantization noise near the band edge and about 2.5 dB of white noise, which a flat 8 kHz band would
+count. The model bench therefore prints sndr_flat_db beside sndr_db, the same codes in a flat band with no
+decimator: 30 uV of white noise in band gives 82.0 dB there and about 84.5 dB through the decimator (model,
+tests/test_modulator.py). With NTF (1 - z^-1)^2, 16 levels and a -6 dBFS tone the codes in a flat band read
+96.1 to 96.9 dB against the textbook 96.7 dB (full scale at 7.5 steps rather than 8), and 101.1 to 101.9 dB
+through the decimator (model, tests/test_model_sqnr.py).
+
+**Coefficient drift.** Every coefficient moved 20% either way, from the plan's loop and from the loop as
+nsq_loop measured it, at -1 dBFS over seven tones from 0.5 to 6.3 kHz, stays stable: no detector reset and no
+run of more than 6 end codes (model, `make drift`). In the 8 kHz band without the decimator the worst case
+reads 107.7 dB (c2 20% low, 4 kHz), which meets the 107 dB the plan gives with 0.7 dB to spare; through the
+decimator the worst reads 105.5 dB at 6.3 kHz, where the droop takes 7 dB of signal. y1 is not held under
+0.25 FS as the plan says: it reaches 0.42 FS with c1 20% high and 0.31 FS with k 20% high, where the undrifted
+loop peaks at 0.22 FS. No integrator passes 0.42 FS, so a clip at 0.8 FS or at 2.0 FS never acts and both give
+the same figures.
+
+**A circuit fault the SNDR row catches.** The sndr row is held by thermal noise with about 7 dB to spare, so a
+slip must raise the noise about 2.4 times before the row sees it. With Cs1's units drawn at half their
+capacitance the noise bench reads 23.6 uVrms at ff_hot (kT/C 13.3, white charge noise 17.4), which the model
+turns into about 86.6 dB, and with a quarter 32.8 uVrms (about 83.7 dB); both would still meet the
+specification (signoff sim of the noise bench in scratch copies). The planted fault draws the units at the
+quantizer's 16 fF unit MIM (tests/faults/dac_units_small.patch): Cs1 reads 0.217 pF, c1 0.120 and the noise
+48.4 uVrms at ff_hot, and the model bench gives 80.2 dB (signoff sim in a patched scratch copy), below the
+82 dB row.
 
 ## Layout
 
