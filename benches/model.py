@@ -59,7 +59,9 @@ DECKS = {
 # capacitors are read straight from the netlist, so their ranges are wide enough that a capacitor drawn
 # wrong still reaches the model and shows in its SNDR.
 RANGES = {
-    "k_a1": (1.2, 1.8), "k_a2": (1.2, 1.8), "k_a0": (0.6, 0.9),
+    # y1 and y2 swing far less in a loop whose integrator gain is drawn wrong, which leaves their path
+    # gains loosely fitted, so these ranges reach 50% either side of the plan's
+    "k_a1": (0.75, 2.25), "k_a2": (0.75, 2.25), "k_a0": (0.375, 1.125),
     # the model's loop at tt runs away at -1 dBFS from g = 7.0
     "g": (0.0, 6.5), "rho": (0.6, 0.95), "a": (0.15, 0.35),
     "quantizer_fit_rms_lsb": (0.0, 0.05), "lsb_mv": (10.0, 20.0),

@@ -134,6 +134,7 @@ Every modulator deck simulates the extracted core. Extraction gives the top plat
 | `make speed` | Eleven modulator samples at tt on one ngspice thread at a zero input (the first four in power-down and wake-up reset), printing the same cost figures |
 | `make mismatch` | The fixed-seed mismatch benches alone (comparator offsets of both pairs, DAC units, ota1's offset, the summing capacitors' ratios), eight samples at tt, printing each figure's mean and sigma; `make test` runs them too |
 | `make main_tt` | The -1 dBFS sine record at tt alone (mod_sine, 32 + 256 samples), which `make test` also runs |
+| `make drift` | The coefficient drift sweep of the ideal loop: each of c1, c2, a1, a2, a0, k, g, rho and a 20% off either way alone, seven tones at -1 dBFS, both integrator clips, printing the worst SNDR and the y1 and y2 peaks and writing build/drift/drift.csv (model, about 5 CPU minutes on two processes) |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into build/gmid |
 | `make rtl` | The logic for d_cosim, build/rtl/hacmon_ctrl.vvp |
 | `make layout` | The drawn quantizer core, build/layout/nsq.gds (needs gdstk) |
@@ -156,8 +157,8 @@ ihp-sg13g2 kit under `$PDK_ROOT`.
 | cells/ | one SPICE subcircuit a block: sense, bootsw, dac15, ota1, ota2, bias, nsq, strongarm; the parent levels int1, int2, hacmon; ctrl, the d_cosim view of the logic with its kit drivers |
 | rtl/ | hacmon_ctrl.sv and its self-checking Icarus testbench |
 | benches/ | ngspice decks, one a bench, with their Python post-processing; modulator.sp and harness.sp hold the test harness that every whole-modulator deck shares |
-| hacmon/ | measurement code (codes and the window term, sine fit, settling, loop gain, charge noise, currents, wake-up, held charge, comparator decisions, bootstrap device stress, overload recovery, run cost) and the ideal loop with its overload detector |
-| scripts/ | gm/ID sweep, logic testbench runner, cost of a modulator sample, the generator of nsq_step's sources, the search for the overload detector's run length |
+| hacmon/ | measurement code (codes and the window term, sine fit, settling, loop gain, charge noise, currents, wake-up, held charge, comparator decisions, bootstrap device stress, overload recovery, run cost, the model bench's fits), the ideal loop with its overload detector, the behavioural model of the loop as built (modulator.py) and the sinc3 decimator with the in-band spectrum (spectrum.py) |
+| scripts/ | gm/ID sweep, logic testbench runner, cost of a modulator sample, the generator of nsq_step's sources, the search for the overload detector's run length, the coefficient drift sweep |
 | tests/ | pytest tests, planted faults (tests/faults), test inputs (tests/cases) |
 | layout/ | the gdstk script that draws the quantizer core nsq into build/layout, and the script of its picture |
 | signoff/ | the sign-off configuration of the macro and of the drawn quantizer core, the locked limits and the list of open items |

@@ -581,6 +581,16 @@ decimator the worst reads 105.5 dB at 6.3 kHz, where the droop takes 7 dB of sig
 loop peaks at 0.22 FS. No integrator passes 0.42 FS, so a clip at 0.8 FS or at 2.0 FS never acts and both give
 the same figures.
 
+**Agreement at three DC inputs.** The agree bench runs the whole modulator at -0.5, 0 and +0.5 FS as three
+ngspice processes, then the model bench's block runs at the same corner, and compares each 128-code mean with
+the model's mean on the same sampled inputs. At tt the transistors and the model give the same code sum at
+all three points (signoff sim, transistors with nsq extracted), so the figure reads zero; with the held
+bench's gain of 0.980 still in the model it read 0.104% FS at -0.5 FS, one code in 128. A 128-code mean
+moves in steps of 0.104% FS, and its window term differs between the two by up to 0.017% FS, so the row
+resolves the model's DC behaviour to about one code. Corrected by their window terms the transistors read
+-0.0177, +0.0003 and +0.0142% FS at the three points, a gain error of about +0.03% with no offset to speak of.
+The +0.5 FS record reproduces mod_dc's figures at tt exactly, because the two decks are the same circuit.
+
 **A circuit fault the SNDR row catches.** The sndr row is held by thermal noise with about 7 dB to spare, so a
 slip must raise the noise about 2.4 times before the row sees it. With Cs1's units drawn at half their
 capacitance the noise bench reads 23.6 uVrms at ff_hot (kT/C 13.3, white charge noise 17.4), which the model
