@@ -40,13 +40,12 @@ more than seven end codes in a row in the ideal loop, even with a coefficient 20
 ## Results
 
 Figures from the whole `signoff run` of a CI rehearsal on a clean clone on 2026-12-22 (`bash .ci/run` with an
-empty HOME and the shared folder beside the clone, eight cores, commit 56009f5; a second rehearsal of commit
-fd7d751 gave the same figures in 33 minutes and 149.6 CPU minutes, and a third, of f8fed12, in 39.5 minutes
-and 186.6 CPU minutes). Every block is simulated from
+empty HOME and the shared folder beside the clone, eight cores, commit 481ea9e). Every block is simulated from
 its schematic except the quantizer core nsq, which every deck simulates extracted from its layout (capacitance
-only); nominal matching. signoff/hacmon.toml ended SIGNOFF OPEN and signoff/nsq.toml SIGNOFF PASS, with
-all three planted faults caught. The model rows have no model behind them yet. The rows marked "own" are the
-project's own, outside the locked limits.
+only); nominal matching, except in sndr_mismatch. signoff/hacmon.toml ended SIGNOFF OPEN and signoff/nsq.toml
+SIGNOFF PASS, with all four planted faults caught. The SNDR rows come from the behavioural model with every
+block's parameters simulated at the same corner (Model, below). The rows marked "own" are the project's own,
+outside the locked limits.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_hot | Worst margin | From |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -66,7 +65,19 @@ project's own, outside the locked limits.
 | overload_boot_stress, own (<= 1.5 V) | | | | 1.41 | 0.09 V | transistors, nsq extracted, overload |
 | nsq_decisions (0, signoff/nsq.toml) | 0 | 0 | 0 | 0 | | extracted nsq, nsq_step |
 | logic_bench, logic_reset (0) | 0, 0 | | | | | RTL in Icarus |
-| sndr, sndr_mismatch, agreement, flow rows | not built | | | | | |
+| sndr (>= 82 dB) | 90.79 | 89.28 | 90.97 | 89.60 | 7.28 dB at ss_hot | model, block parameters from the schematic with nsq extracted, model |
+| sndr_mismatch (>= 82 dB, 8 seeds at tt) | 90.66 to 90.85 | | | | 8.66 dB (seed 6) | model, each seed's block runs under the kit's mismatch models, model |
+| sndr_stretch (>= 86 dB at tt) | 90.79 | | | | 4.79 dB | model, model |
+| agreement (<= 0.25% FS rms) | 0.000 | | | | 0.25% FS | transistors against the model at tt, nsq extracted, agree |
+| flow rows | not built | | | | | |
+
+The model's SNDR through the sinc3 decimator is held by thermal noise: the same codes in a flat 8 kHz band
+read 88.25, 86.92, 88.48 and 87.12 dB (sndr_flat_db; tt, ss_hot, ss_cold, ff_hot), and the dynamic range is
+91.96, 90.94, 92.19 and 90.77 dB. The noise the model adds is 15.22, 17.25, 14.89 and 17.56 uVrms in band at
+each corner's own temperature (27, 100, 0 and 100 C; an estimate from .noise plus kT/C). The input path's
+polynomial, fitted to the held input at nine levels, gives HD3 of -109.0, -97.4, -110.7 and -115.3 dBc at
+-1 dBFS, and the codes carry HD3 of -111.1, -99.5, -112.8 and -113.7 dBc. At tt the transistors and the model
+give the same 128-code sum at -0.5, 0 and +0.5 FS; a 128-code mean resolves 0.104% FS.
 
 halfscale compares the mean of 128 codes with the input where the units stop tracking (tick 7.5), which is
 what the loop converts. A 128-code mean also carries the first integrator's change over its window, (y1 at the
@@ -96,17 +107,39 @@ signoff runs only the benches that a row judges, so cmp, cmp_float, ctrl_cosim, 
 wake_discharged, wake_codes and wake_cmc_leak did not run in the rehearsal. Their figures in
 doc/design_notes.md and doc/design_review.rst come from `signoff sim` runs of each bench.
 
+## Model
+
+The SNDR rows cannot be read from transistor records: a 288-sample record leaves 14 sinc3 words, and its
+figure moves by several dB with the sampling instant alone. They are judged on a behavioural model of the
+loop as built (hacmon/modulator.py): the pseudo-third-order loop with the measured path gains k a1, k a2 and
+k a0, the pair ratio g and the shares rho and a of the noise-shaping quantizer, both integrators with their
+capacitor ratios, OTA gain, unsettled share and clipping at the OTAs' swing, the DAC units under
+data-weighted averaging as ctrl selects them, the comparator's offset, the input path's polynomial, the
+overload detector, and every noise term of the noise bench added as seeded white noise at the input. The
+model bench (benches/model.py) simulates all of these at the corner, or in a mismatch sample, through the
+corner's own models and netlist: int1_loop and int2_loop, a capacitor and swing read-out, the noise deck at
+the corner's temperature, the held-charge harness at nine levels from -FS to +FS, nsq_loop for 12
+conversions of the running modulator, mm_cmp and mm_dac. It prints each parameter, the NTF and STF, and the
+SNDR of a -1 dBFS tone near 1 kHz over 1024 words of the sinc3 decimator by 64 (hacmon/spectrum.py, bit-exact
+with a 22-bit Hogenauer decimator), with a Hann window on a coherent tone. The model keeps k = 4 as a
+reference mode (`modulator.with_quantizer_gain`). A run cost 266 to 342 CPU seconds in the rehearsal, against
+the plan's 300 (signoff/pending, budget). The agree bench compares the model's mean codes with three transistor
+records at tt (63 CPU minutes, three processes), and a planted fault (the DAC units drawn at the quantizer's
+16 fF unit, tests/faults/dac_units_small.patch) takes sndr to 80.2 dB at ff_hot, 81.0 at ss_hot and 81.97 at
+ss_cold, and is caught. `make drift` moves each loop coefficient by 20% either way alone: no case runs away,
+and the worst reads 107.7 dB in a flat band (model).
+
 ## Simulation time
 
 `make speed` (eleven samples at tt and a zero input, the first four in power-down and wake-up reset, nsq
 extracted) gave 2,529 Newton iterations and 595 accepted time points a sample on 407 PSP instances, 1.03
 million PSP evaluations a sample against the plan's bar of 0.8 million, and 7.59 s of one ngspice thread a
 sample (run alone on 2026-12-22, before the rehearsal; the same counts took 9.54 s on 2026-12-21). The budget
-stays open in signoff/pending, with the trials in doc/design_notes.md. The rehearsal above took 34.5
-minutes on eight cores and 161.1 CPU minutes against the budget of 240. The benches added with the
-bootstrap, overload and half-scale repairs cost, a corner, about 0.5 CPU minutes (bootsw), 0.8 (held), 5.5
-(overload, 50 samples) and 0.6 (pd, 15 us), and the noise bench 0.2 to 0.9; mod_sine, the longest record,
-took 1,942 s for 298 samples, and signoff/nsq.toml took under 1 minutes.
+stays open in signoff/pending, with the trials in doc/design_notes.md. The rehearsal above took 53.7 minutes
+on eight cores and 318.6 CPU minutes, over the plan's 240: the model bench adds twelve runs of 266 to 342 CPU
+seconds and the planted fault four more, and agree 62.6 CPU minutes (three records of 160 samples and its own
+block runs). A first rehearsal, of fc3c605, failed only on the planted fault (doc/design_notes.md, The planted
+fault first gave no value at ss_cold). mod_sine, the longest record, sets the wall time.
 
 ## Layout
 

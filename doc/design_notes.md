@@ -600,6 +600,21 @@ quantizer's 16 fF unit MIM (tests/faults/dac_units_small.patch): Cs1 reads 0.217
 48.4 uVrms at ff_hot, and the model bench gives 80.2 dB (signoff sim in a patched scratch copy), below the
 82 dB row.
 
+**The planted fault first gave no value at ss_cold.** In the first CI rehearsal of the model (commit fc3c605)
+the fault with the DAC units at 16 fF read 80.2 dB at ff_hot and 81.0 dB at ss_hot, but at ss_cold the model
+bench stopped on its own sane range: y1 swings about eight times less with c1 at 0.12, so nsq_loop fitted k a1
+at 1.195 against a range of 1.2 to 1.8, and signoff counted the fault as not caught because one run gave no
+value. The path gains' ranges now reach 50% either side of the plan's; on the same records the fault reads
+81.97 dB at ss_cold and 82.06 dB at tt (the model bench's fits run by hand on the rehearsal's stored runs).
+
+**Pair ratio from twelve conversions.** With the comparator's offset searched within +-8 mV, twelve conversions
+bound g only loosely: 1.57 to 4.00 at tt and 2.70 to 6.60 at the ss corners, and in the eight mismatch samples
+at tt bounds as wide as 0.92 to 11.3 and -2.19 to 8.99, with one strobe in seed 6 that no pair ratio at any
+offset explains. The model takes the middle of the bound, and its SNDR at tt moves only from 90.54 to 90.88 dB
+for g from 0 to 6.1, where the loop overloads at -1 dBFS from g = 7.0 (model, hand run on the tt parameters), so
+up to two such strobes are allowed and g must lie within 0 to 6.5. A record of 24 conversions tightens the
+bound at about 95 CPU seconds more a run.
+
 ## Layout
 
 **Top-plate parasitics.** In the first drawing of nsq, extraction gave 72.7 fF from TOPP to VSSA and 38.7 fF
