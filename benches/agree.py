@@ -1,6 +1,5 @@
 """Mean codes of the transistor modulator at -0.5, 0 and +0.5 FS DC against the model on the same inputs."""
 
-import resource
 import subprocess
 from pathlib import Path
 
@@ -131,21 +130,12 @@ def figures_of(means):
     return figures
 
 
-def cpu_seconds():
-    """User and system time of this script and of the ngspice processes it waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
 def measure():
     vddd = bench.parameter("vddd")
     blocks = corner_blocks()
     records = simulate_points(POINTS)
     figures = figures_of({name: point_means(data, vddd, blocks) for name, data in records.items()})
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = model_bench.cpu_seconds()
     return figures
 
 
