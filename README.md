@@ -4,7 +4,9 @@ hacmon is a rail-current telemetry ADC macro for an accelerator die, on IHP SG13
 1.08 to 1.32 V, 0 to 100 C). The replica current of one core rail flows through an rppd sense pair, and the
 voltage across the pair (full scale +-0.6 V differential) is converted by a second-order CIFF discrete-time
 delta-sigma modulator at 1.024 MHz with an oversampling ratio of 64, so the signal band is 8 kHz. The power
-manager reads the codes for droop and energy accounting and powers the macro down between bursts.
+manager reads the codes for droop and energy accounting and powers the macro down between bursts. IBIAS takes
+5 uA from a current source on VDDA, which must be off while PD is high, because the power-down clamp ties IBIAS
+to VSSA and any current left on flows there.
 
 The quantizer is a 4-bit SAR with first-order passive noise shaping. Its capacitor array also forms the
 feedforward sum: y1, y2 and the input are sampled onto Cf1 = 16C, Cf2 = 16C and Cf3 = 8C, which share the
@@ -89,8 +91,10 @@ down as they start tracking. y2 averages 0.112 to 0.132 FS against 0.083 to 0.08
 same input. Every modulator record ran to its end. The stretch noise row (15 uVrms) is missed. Of the noise at
 tt, kT/C of the sampling phase gives 8.99 uVrms, the white charge noise of the integrating phase 11.56 (ota1
 and its switches), ota1's flicker 8.74, the sense pair's flicker under its replica current 1.09, int2 1.10 and
-the extracted quantizer 0.27. The pd row reads the worse of a zero input (0.81 uA) and a full-scale one
-(0.65 uA). The wakeup figure moves in whole samples of 0.977 us.
+the extracted quantizer 0.27. The supply_current figure counts the bench's bias mirror whole, including its own
+5 uA reference branch, and this mirror gives more than 5 uA into IBIAS because its power-down gate sits in the
+reference branch alone. The pd row reads the worse of a zero input (0.81 uA) and a full-scale one (0.65 uA),
+with the IBIAS source off. The wakeup figure moves in whole samples of 0.977 us.
 
 After 12 samples at 2 FS the loop is back within 1% FS of its 0.5 FS input 8 samples after the input returns,
 at ff_hot and ss_cold, with one overload reset in each record, and the bootstrap's worst terminal pair over
